@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CELLS := mcml_bias mcml_buf
+PHASE := $(PYTHON) -m snic.phase
+
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all views lef-update pytest signoff test clean
+.DELETE_ON_ERROR:
+
+all: views
+
+views: $(GDS) $(BUILT_LEF)
+
+build/gds/%.gds: cells/%/layout.py cells/%/%.cdl $(wildcard snic/*.py)
+	$(PYTHON) -m snic.layout $*
+
+build/lef/%.lef: build/gds/%.gds snic/lef.py
+	$(PYTHON) -m snic.lef $*
+
+lef-update: $(BUILT_LEF)
+	cp $(BUILT_LEF) lef/
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/mcml.toml; status=$$?; \
+	echo; echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+test:
+	$(PHASE) views --budget 3 -- $(MAKE) --no-print-directory views
+	$(PHASE) pytest --budget 2 -- $(MAKE) --no-print-directory pytest
+	$(PHASE) signoff --budget 60 -- $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+# Snic
+
+Snic is a MOS current-mode logic (MCML) cell library for IHP SG13G2. Every gate steers a constant tail current through NMOS differential pairs into two PMOS loads, so the current drawn from VDD stays flat whatever the data. The library is meant for small key-dependent logic placed next to an RF front end on a secure-element chip.
+
+The cells are drawn from Python sources on a fixed template, with devices from the kit's Magic generators, and ship as LEF blocks with their schematics. The reference manual is doc/library.rst, and doc/design_review.rst lists the design review's findings with the tests and runs that cover them.
+
+## Set-up
+
+The flow needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and these tools on the path:
+
+| tool | used for |
+| --- | --- |
+| Magic | device generation, extraction |
+| Netgen | LVS |
+| KLayout | DRC deck, `klayout.db` in Python |
+| ngspice | benches and characterisation |
+| GNU make, patch | the build, planted faults |
+| signoff | the project's sign-off command |
+
+Python 3.10 or later with the package's own dependencies:
+
+    python3 -m venv build/venv
+    build/venv/bin/python -m pip install -e '.[test]'
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | builds every view from source: the layouts in build/gds and the LEF abstracts in build/lef |
+| `make test` | rebuilds every view, runs pytest, then `signoff run signoff/mcml.toml` whole, and prints signoff/pending |
+| `make lef-update` | copies the rebuilt LEF abstracts into lef/ for a commit |
+
+`make test` fails when signoff fails. Set `PYTHON` to the virtual environment's interpreter where `python3` is not it. Each phase prints its wall time and the core-minutes it used.
+
+## Sign-off
+
+`signoff` is the project's sign-off command, and the library depends on it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, each row with its reason. No release is cut while that list holds a row.
