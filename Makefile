@@ -12,7 +12,8 @@ all: views
 
 views: $(GDS) $(BUILT_LEF)
 
-build/gds/%.gds: cells/%/layout.py cells/%/%.cdl $(wildcard snic/*.py)
+.SECONDEXPANSION:
+build/gds/%.gds: cells/%/layout.py cells/%/$$*.cdl $(wildcard snic/*.py)
 	$(PYTHON) -m snic.layout $*
 
 build/lef/%.lef: build/gds/%.gds snic/lef.py
@@ -26,6 +27,7 @@ pytest:
 
 signoff:
 	signoff run signoff/mcml.toml; status=$$?; \
+	$(PYTHON) -m snic.handcheck build/signoff/mcml/spec/dc_switch/tt_temp_25/run.log || status=1; \
 	echo; echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

@@ -1,0 +1,49 @@
+ripple: supply current of mcml_buf through input transitions
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref vbn vbp vdd 0 mcml_bias
+
+* design values as node voltages, for the control block
+vicell pcell 0 {icell_mcml_buf}
+vitail ptail 0 {itail}
+
+* input pair at the nominal levels, toggling every 2 ns
+vin in 0 pulse({vdd} '{vdd}-0.3' 2n 100p 100p 1.9n 4n)
+vin_n in_n 0 pulse('{vdd}-0.3' {vdd} 2n 100p 100p 1.9n 4n)
+xdrv in in_n d d_n vbn vbp vdd 0 mcml_buf
+
+vdut vddut 0 {vdd}
+xdut d d_n y y_n vbn vbp vddut 0 mcml_buf
+
+* four mcml_buf inputs on each output
+xl1 y y_n l1 l1_n vbn vbp vdd 0 mcml_buf
+xl2 y y_n l2 l2_n vbn vbp vdd 0 mcml_buf
+xl3 y y_n l3 l3_n vbn vbp vdd 0 mcml_buf
+xl4 y y_n l4 l4_n vbn vbp vdd 0 mcml_buf
+
+.control
+set num_threads=1
+tran 2p 26n 0 2p
+let icell = v(pcell)
+let itail = v(ptail)
+let supply = -i(vdut)
+meas tran high max supply from=9.5n to=26n
+meas tran low min supply from=9.5n to=26n
+meas tran average avg supply from=9.5n to=26n
+meas tran output_high find v(y) at=13.5n
+meas tran output_low find v(y) at=11.5n
+let ripple_pct = high - icell[0]
+if icell[0] - low gt ripple_pct
+  let ripple_pct = icell[0] - low
+end
+let ripple_pct = ripple_pct / itail[0] * 100
+let ripple_mean_ua = average * 1e6
+let toggled = output_high - output_low
+if toggled lt 0.1
+  echo "error: the output did not toggle, swing seen $&toggled V"
+else
+  print ripple_pct ripple_mean_ua
+end
+.endc
+.end

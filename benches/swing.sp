@@ -1,0 +1,87 @@
+swing: static levels, balance and resting current of mcml_buf
+
+* tail size as in cells/mcml_buf/mcml_buf.cdl
+.param tail_w=6u tail_l=3u tail_ng=2
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref vbn vbp vdd 0 mcml_bias
+
+* design values as node voltages, for the control block
+vicell pcell 0 {icell_mcml_buf}
+vitail ptail 0 {itail}
+
+vin in 0 {vdd}
+vin_n in_n 0 0
+xdrv in in_n d d_n vbn vbp vdd 0 mcml_buf
+
+vdut vddut 0 {vdd}
+vssdut ssdut 0 0
+xdut d d_n y y_n vbn vbp vddut ssdut mcml_buf
+
+* probe copy of the tail, for VDSAT only
+eqt qt 0 xdut.tail 0 1
+vqt qt qtd 0
+xqt qtd vbn 0 0 sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
+
+.control
+set num_threads=1
+save all @n.xqt.nsg13_lv_nmos[vdss]
+
+* state 1: Y high
+op
+let tail = i(vssdut)
+let copy = i(vqt) / tail
+let headroom = v(xdut.tail) - @n.xqt.nsg13_lv_nmos[vdss]
+let supply = -i(vdut)
+let high = v(y)
+let low = v(y_n)
+set high1 = $&high
+set low1 = $&low
+set tail1 = $&tail
+set copy1 = $&copy
+set headroom1 = $&headroom
+set supply1 = $&supply
+
+* state 2: Y low
+alter vin dc = 0
+alter vin_n dc = $&v(vdd)
+op
+let tail = i(vssdut)
+let copy = i(vqt) / tail
+let headroom = v(xdut.tail) - @n.xqt.nsg13_lv_nmos[vdss]
+let supply = -i(vdut)
+let high = v(y_n)
+let low = v(y)
+
+let icell = v(pcell)
+let itail = v(ptail)
+let swing = (($high1 - $low1) + (high - low)) / 2
+let balance_pct = abs($low1 - low) / swing * 100
+let rest1 = abs($supply1 - icell) / icell * 100
+let rest2 = abs(supply - icell) / icell * 100
+let rest_current_pct = rest1
+if rest2 gt rest1
+  let rest_current_pct = rest2
+end
+let tail_current_ua = $tail1 * 1e6
+if abs(tail - itail) gt abs($tail1 - itail)
+  let tail_current_ua = tail * 1e6
+end
+let stack_headroom = $headroom1
+if headroom lt $headroom1
+  let stack_headroom = headroom
+end
+let copy_error = abs($copy1 - 1)
+if abs(copy - 1) gt copy_error
+  let copy_error = abs(copy - 1)
+end
+
+print swing balance_pct rest_current_pct tail_current_ua
+if copy_error gt 0.02
+  echo "error: tail probe copy is off by $&copy_error of the tail current, sizes differ from mcml_buf"
+else
+  print stack_headroom
+end
+.endc
+.end

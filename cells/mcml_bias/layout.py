@@ -1,0 +1,35 @@
+from snic.layout import route_rows
+
+SITES = None
+
+DEVICES = [
+    # name  model           w    l     nf  m  gate contact
+    ("MNP", "sg13_lv_nmos", 0.9, 0.13, 3, 1, "none"),
+    ("MNT", "sg13_lv_nmos", 3.0, 3.0, 1, 1, "top"),
+    ("MNF", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
+    ("MNS", "sg13_lv_nmos", 1.0, 3.0, 1, 1, "top"),
+    ("MNC", "sg13_lv_nmos", 4.0, 4.0, 1, 1, "top"),
+    ("MNR", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
+    ("MRL", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "top"),
+    ("MRP", "sg13_lv_nmos", 1.8, 0.13, 6, 1, "none"),
+    ("MRT", "sg13_lv_nmos", 6.0, 3.0, 2, 1, "top"),
+    ("MS1", "sg13_lv_pmos", 1.0, 0.5, 1, 1, "top"),
+    ("MS2", "sg13_lv_pmos", 2.0, 0.5, 2, 1, "top"),
+    ("MO1", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
+    ("MO2", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
+    ("MO5", "sg13_lv_nmos", 1.0, 1.0, 1, 1, "top"),
+    ("MO3", "sg13_lv_pmos", 4.0, 1.0, 4, 1, "top"),
+    ("MO4", "sg13_lv_pmos", 4.0, 1.0, 4, 1, "top"),
+    ("MO6", "sg13_lv_pmos", 4.0, 1.0, 4, 1, "top"),
+    ("MO7", "sg13_lv_pmos", 4.0, 1.0, 4, 1, "top"),
+    ("MO8", "sg13_lv_nmos", 4.0, 1.0, 2, 1, "top"),
+    ("MO9", "sg13_lv_nmos", 4.0, 1.0, 2, 1, "top"),
+]
+
+# left to right; a number is extra space in um
+NMOS_ROW = ["MNC", "MNP", "MNT", "MNF", "MNS", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9"]
+PMOS_ROW = [11.5, "MRL", "MS1", "MS2", "MO3", "MO6", "MO4", "MO7"]
+
+
+def draw(cell):
+    route_rows(cell, NMOS_ROW, PMOS_ROW, pin="IREF")

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed three times. The first round (findings F1 to F9) worked concrete cases with the kit's models before any design work. A second reading of the plan and its specification gave the cases S1 to S5, which were taken into the plan as the changes C1 to C5. Those changes were then reviewed on their own, against the plan alone, at the worst corner (R1 to R8). Every fix is in the plan, and no limit was eased. A finding whose cell or bench is not built yet stays open here and has a row in signoff/pending.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - F1
+     - A cell with level shifters draws more than I_tail at rest, so a ripple reference of I_tail alone used up the whole limit, and a clean mcml_buf failed ripple with a plain mirror.
+     - high
+     - Ripple is taken from the stated I_cell, a design value, and divided by I_tail. A static offset of at most 3 % is held by rest_current.
+     - Rows ripple and rest_current for mcml_buf at tt and ss, -40 C and 125 C. The fault tail_gate_on_vdd must fail ripple. Open for the later cells.
+   * - F2
+     - A source follower shifts a lower input by a whole VGS, which leaves a two-level tail below saturation at ss and its current 15 to 50 % low.
+     - high
+     - Lower inputs are shifted by 0.15 to 0.25 V with a low-drop shifter, or the cell takes a single-level topology, with a headroom budget per cell.
+     - Open: stack_headroom and rest_current of mcml_and2 and the later two-level cells. mcml_buf's stack_headroom row holds its tail above saturation at ss.
+   * - F3
+     - V_sw,min came from a bare pair, not through the shifter, and V_sw,max was above what the next pair allows. A halved load raises the swing, so a fault aimed at swing_margin could not be caught.
+     - medium
+     - V_sw,min and V_sw,max are derived per pair level from the dc_switch sweep, and the load fault is aimed at balance.
+     - Rows swing_margin and swing_headroom for mcml_buf. The fault load_halved must fail balance. The square-law hand check of V_sw,min after each signoff run. Open for lower levels through a shifter.
+   * - F4
+     - Per-bit DPA under Hamming-weight leakage ranks a wrong key above the correct one for almost every suitable S-box, so a per-bit gate fails on correct code.
+     - high
+     - DPA sums the four signed difference traces and is gated on that sum. Per-bit ranks are reported only.
+     - Open: the demonstrator and its attack rows.
+   * - F5
+     - 512 transient runs of the full study took about 360 core-minutes, far over CI's hour.
+     - high
+     - A budget of 120 core-minutes, two keys in CI, runs from the cleared state's operating point, and the full table as a study.
+     - Each phase of `make test` prints its core-minutes. Open: the demonstrator's measured run time.
+   * - F6
+     - The demonstrator's configuration with only tt and ss cannot be read by signoff for kind analog.
+     - high
+     - The demonstrator adds ff (1.32 V, -40 C).
+     - Open: signoff/sbox.toml.
+   * - F7
+     - Two bias cells on one IREF pin split the reference, and the replica loop hid the low tails.
+     - high
+     - One IREF pin for each mcml_bias, and the block's resting current is held to the sum of its cells' I_cell.
+     - Open: sbox_rest_current.
+   * - F8
+     - The VSS offset between a bias cell and a far tail moves the tail by about 1 % per millivolt at ss.
+     - medium
+     - mcml_bias near the middle of its row, rail straps at a stated interval, 3 mV at most.
+     - Open: the rail-drop hand calculation and an RC-extracted operating point of the block.
+   * - F9
+     - A plain mirror cannot hold one-level and two-level tails in a 10 % window at ss.
+     - medium
+     - VBN from a replica of the two-level stack, long-channel tails, I_cell stated per cell.
+     - Rows rest_current and tail_current for mcml_buf at tt and ss, -40 C and 125 C. Open for the two-level cells.
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan. Each was taken as a change to the plan, and the changes were reviewed before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - id
+     - case
+     - state
+     - change
+   * - S1
+     - No row checks that the MCML block computes S(P xor K). A wrong, stuck or early-captured block would leak less and look more resistant.
+     - not built yet
+     - C1: binding row sbox_function on every CI trace of both designs, and on all 16 plaintexts of one key at ss and ff.
+   * - S2
+     - I_cell was to be generated from the same report that measures the current, so a tail 25 % low passed every row.
+     - fixed
+     - C2: I_cell and I_tail are design values in the limits file (corner parameters), and the row tail_current holds each tail to 18 to 22 uA.
+   * - S3
+     - The converters' VDDC PMOS would sit in the VDD well, so a VDDC-first power-up forward-biases their junctions and data-dependent well current reaches VDD.
+     - not built yet
+     - C3: the converters' PMOS get their own VDDC well, and a VDDC-first power-up bench is added.
+   * - S4
+     - Stacking different cells across a shared rail, or at a site offset, could merge tap contacts that only a cell over its own flipped copy keeps apart.
+     - template fixed, array not built yet
+     - C4: rail contacts and taps on one site-periodic pattern, other shapes clear of the top and bottom edges, and mcml_abut with different-cell and offset stacks.
+   * - S5
+     - mcml_ao21 and mcml_oa21 need three pair levels in one tree, which do not fit in 1.08 V.
+     - not built yet
+     - C5: both are split cells with two tails, and I_cell is the sum of all tails and shifter sources of a cell.
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - With C5, 3 % of a summed I_cell above 66.7 uA exceeds the whole 2 uA ripple limit. Two tails at 21.2 uA each passed tail_current and failed ripple at rest, with no dynamic part.
+     - medium
+     - rest_current is taken against I_tail as well as I_cell (the bench prints the offset over I_tail), so the static part never takes more than 3 of the 10 points of ripple, whatever the number of tails.
+     - rest_current of mcml_buf, where both references are equal. Open for the split cells, with a planted fault that widens one tail of mcml_and4 by 5 %.
+   * - R2
+     - The rows see only Y and Y_N, so the internal gate of a split cell is unchecked. An internal load at half width gave 86 to 105 % internal balance with 2 to 5 % at the port.
+     - medium
+     - The internal pair of a split cell is labelled, and the swing and dc_switch benches report every gate of the cell.
+     - Open: mcml_ao21, mcml_oa21, mcml_and3 and mcml_and4, each with a planted internal-load fault.
+   * - R3
+     - A contact pattern fixed to the site grid but not symmetric under an x mirror fails Cnt.b when a cell lies over an x-mirrored one (contacts at 0.12 + 0.48 k gave a 0.08 um gap).
+     - medium
+     - Rail contacts and tap contacts are centred on site centres (0.24 + 0.48 k), a pattern that maps onto itself under x to W - x.
+     - The template test of the tap pattern. Open: x-mirrored stacks in mcml_abut.
+   * - R4
+     - Two converters stacked across VSS have VDDC wells on different nets. Half of NW.b from the edges leaves them 0.62 um apart against the 1.8 um of NW.b1.
+     - low
+     - The VDDC well keeps 0.9 um from all four cell edges.
+     - Open: the converters and their stacks in mcml_abut.
+   * - R5
+     - The flip-flop row's NWell reaches 0.39 um beyond its top edge and would face an MCML row's VDD well.
+     - low
+     - The flip-flop row meets an MCML row only on a shared VSS rail, or keeps 2.19 um from any VDD well.
+     - Open: snic/place.py and the demonstrator's drc.
+   * - R6
+     - C1's runs at ss and ff double the demonstrator's transient runs against its 25 core-minute share.
+     - medium
+     - sbox_function is read from the ss and ff runs that sbox_ripple already needs.
+     - Open: the demonstrator's printed core-minutes.
+   * - R7
+     - The flip-flops need up to 0.56 ns from clock to Q at ss, and C1 gave no sample time.
+     - low
+     - Q is sampled 0.6 ns or more after the capture edge, and no run ends before that.
+     - Open: a test of the trace bench's sample time.
+   * - R8
+     - tail_current's scope was unclear: the ff clause had no bench in the cells' configuration, and the bias replica and shifter sources are not 20 uA tails.
+     - low
+     - tail_current covers the logic tails that the swing bench prints, at tt and ss, -40 C and 125 C. The demonstrator holds its tails at ff through sbox_rest_current.
+     - Row tail_current for mcml_buf.
+
+The review of the changes also measured two figures of the plan outside them. A level shift of 0.15 V leaves the lower pair 15 to 22 mV short of saturation at ss and 125 C, so the two-level cells take the upper part of the 0.15 to 0.25 V range. A tail wide enough for headroom at 125 C (8 um by 0.5 um) moves 1.3 to 2 % per millivolt of VSS offset, against about 1 % for the narrow, long tails, so the strap interval is set for the tail that the cells use.

@@ -1,0 +1,86 @@
+"""Square-law hand check of the dc_switch bench's V_sw,min."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+STEERED = 0.98
+FACTOR = 1.4
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class HandCheckError(Exception):
+    pass
+
+
+def read_figures(text, names):
+    """The value printed under each name, from an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise HandCheckError(f"{name} is printed as {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise HandCheckError(f"{name} is printed as {value}")
+        if name in found and found[name] != number:
+            raise HandCheckError(f"{name} is printed twice, as {found[name]:g} and {number:g}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise HandCheckError("not printed: " + ", ".join(missing))
+    return found
+
+
+def square_law_vsw_min(vov, steered=STEERED):
+    """Differential input at which a square-law pair steers that share of its tail to one side.
+
+    vov is the overdrive of each device at balance; full steering needs sqrt(2) vov.
+    """
+    if vov <= 0:
+        raise HandCheckError(f"the pair's overdrive of {vov:g} V is not positive")
+    imbalance = 2 * steered - 1
+    return vov * math.sqrt(2 - 2 * math.sqrt(1 - imbalance**2))
+
+
+def check(vsw_min, vov, factor=FACTOR):
+    if vsw_min <= 0:
+        raise HandCheckError(f"the swept V_sw,min of {vsw_min:g} V is not positive")
+    hand = square_law_vsw_min(vov)
+    ratio = vsw_min / hand
+    return hand, ratio, 1 / factor <= ratio <= factor
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m snic.handcheck")
+    parser.add_argument("log", help="run.log of the dc_switch bench at one corner")
+    parser.add_argument("--factor", type=float, default=FACTOR)
+    args = parser.parse_args(argv)
+
+    try:
+        path = Path(args.log)
+        if not path.is_file():
+            raise HandCheckError(f"there is no file {path}")
+        figures = read_figures(path.read_text(errors="replace"), ["vsw_min", "vov_pair"])
+        hand, ratio, held = check(figures["vsw_min"], figures["vov_pair"], args.factor)
+    except HandCheckError as error:
+        print(f"V_sw,min hand check: error: {error}", file=sys.stderr)
+        return 2
+
+    verdict = "holds" if held else "FAILS"
+    print(
+        f"V_sw,min hand check {verdict}: swept {figures['vsw_min']:.4f} V, "
+        f"square law {hand:.4f} V from Vov {figures['vov_pair']:.4f} V, "
+        f"ratio {ratio:.3f}, allowed {1 / args.factor:.3f} to {args.factor:.3f}"
+    )
+    return 0 if held else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
