@@ -34,3 +34,54 @@ Every logic signal is a pair of wires, X and X_N. Logic 1 puts X at the high lev
      - at most 10 % of I_tail, 5 % as a stretch goal
 
 Only sg13_lv_nmos and sg13_lv_pmos devices are used, with ntap1 and ptap1 taps. Each gate has one NMOS tail biased from VBN, one or two levels of NMOS differential pairs, and two PMOS loads biased in triode from VBP.
+
+Template
+--------
+
+Every cell is one row high and a whole number of sites wide. The numbers below are held once, in snic/template.py, which every layout source, the LEF writer and the tests read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - height
+     - 7.56 um (18 tracks of 0.42 um)
+   * - site
+     - 0.48 um, at least 3 sites
+   * - VSS
+     - Metal1 rail centred on y = 0, 0.44 um wide
+   * - VDD
+     - Metal1 rail centred on y = 7.56, 0.44 um wide
+   * - VBN
+     - Metal3 track centred on y = 0.84, 0.20 um wide, across the whole cell
+   * - VBP
+     - Metal3 track centred on y = 6.72, 0.20 um wide, across the whole cell
+   * - VDDC (converters)
+     - Metal3 track centred on y = 6.30
+   * - signal pins
+     - Metal2, vertical, 0.20 um wide, on site centres (x = 0.24 + 0.48 k), X and X_N on adjacent tracks
+   * - pin span
+     - y = 2.10 to 5.46
+   * - NWell and pSD edge
+     - y = 5.04, NWell up to the top edge
+   * - taps
+     - a ptap1 under VSS and an ntap1 under VDD, one contact on every site centre but the first and last
+   * - edge keep-out
+     - half the spacing rule of the layer from every edge, rails, wells and taps excepted
+   * - VDDC well (converters)
+     - 0.90 um from every edge
+
+The rails, bias tracks and wells run through a row of abutted cells without wiring. Alternate rows are flipped so that they share rails, which puts VBN and VBP of a flipped row at mirrored heights. Because the tap contacts sit on site centres, the pattern maps onto itself under a mirror in x, and any two cells abut side by side or across a shared rail at any whole-site offset.
+
+PMOS loads sit under VDD in the NWell, the differential pairs in the middle, and the tails above VSS. The pins span the middle of the cell, so a router can land on any free Metal3 track between the bias tracks.
+
+Layout flow
+-----------
+
+Each cell's layout source, cells/NAME/layout.py, lists its devices with their sizes and places them on the template. snic/devices.py writes a Magic script that draws every distinct device with the kit's generators (sg13g2::sg13_lv_nmos_draw and sg13g2::sg13_lv_pmos_draw) and writes each as GDS. A size past a kit limit is refused before Magic runs. snic/layout.py reads the devices with klayout.db, places them, and draws the wires, vias, rails, bias tracks, taps and pin labels into build/gds/NAME.gds. Before it writes the cell, it compares the drawn devices with the schematic and checks the edge keep-out. snic/lef.py writes the abstract (CLASS BLOCK) from the layout, with a PIN for every labelled port and an OBS for every other shape of metal. The kit's standard cells and KLayout PCells are not used.
+
+.. code-block:: sh
+
+   make views        # build/gds/*.gds and build/lef/*.lef
+   make lef-update   # copies the rebuilt abstracts into lef/

@@ -30,6 +30,10 @@ PIN_TOP = 13 * TRACK
 NWELL_BOTTOM = 12 * TRACK
 PSD_EDGE = 12 * TRACK
 
+# converters only: the VDDC well keeps half of NW.b1 (1.8 um) from every cell edge, so that two
+# converters stacked across a rail keep their unjoined VDDC wells apart
+VDDC_NWELL_MARGIN = 0.90
+
 # taps under the rails, one contact on every site centre but the first and last
 CONT_SIZE = 0.16
 TAP_HEIGHT = 0.30

@@ -49,3 +49,24 @@ def test_layers_are_the_kits():
     assert template.TEXT[template.METAL2] == layers["Metal2.text"]
     assert template.PIN[template.METAL3] == layers["Metal3.pin"]
     assert template.PSD == layers["pSD.drawing"]
+
+
+@pytest.mark.parametrize("count", [3, 4, 18, 95])
+def test_tap_pattern_maps_onto_itself_under_an_x_mirror(count):
+    width = count * template.SITE
+    centres = sorted(round(template.track_x(index), 6) for index in template.tap_tracks(count))
+    mirrored = sorted(round(width - x, 6) for x in centres)
+    assert centres == mirrored
+
+
+@pytest.mark.parametrize("count, offset", [(18, 1), (95, 3), (4, 1)])
+def test_tap_contacts_of_two_cells_meet_on_the_same_grid(count, offset):
+    shift = offset * template.SITE
+    own = {round(template.track_x(index), 6) for index in template.tap_tracks(count)}
+    moved = {round(template.track_x(index) + shift, 6) for index in template.tap_tracks(count)}
+    for x in moved:
+        assert all(abs(x - y) < 1e-6 or abs(x - y) >= template.SITE - 1e-6 for y in own)
+
+
+def test_vddc_well_margin_is_half_the_different_net_well_space():
+    assert template.VDDC_NWELL_MARGIN == pytest.approx(1.8 / 2)
