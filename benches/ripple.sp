@@ -24,6 +24,10 @@ xl4 y y_n l4 l4_n vbn vbp vdd 0 mcml_buf
 
 .control
 set num_threads=1
+op
+let static_swing = v(y) - v(y_n)
+set static_value = $&static_swing
+
 tran 2p 26n 0 2p
 let icell = v(pcell)
 let itail = v(ptail)
@@ -39,9 +43,11 @@ if icell[0] - low gt ripple_pct
 end
 let ripple_pct = ripple_pct / itail[0] * 100
 let ripple_mean_ua = average * 1e6
+* each half period must end with at least 90 % of the static swing, or the ripple is not a gate's
 let toggled = output_high - output_low
-if toggled lt 0.1
-  echo "error: the output did not toggle, swing seen $&toggled V"
+let needed = 0.9 * abs($static_value)
+if toggled lt needed
+  echo "error: the output swung $&toggled V of the $static_value V static swing"
 else
   print ripple_pct ripple_mean_ua
 end

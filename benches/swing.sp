@@ -58,8 +58,9 @@ let icell = v(pcell)
 let itail = v(ptail)
 let swing = (($high1 - $low1) + (high - low)) / 2
 let balance_pct = abs($low1 - low) / swing * 100
-let rest1 = abs($supply1 - icell) / icell * 100
-let rest2 = abs(supply - icell) / icell * 100
+* against one tail, which for a cell of several tails is tighter than against I_cell
+let rest1 = abs($supply1 - icell) / itail * 100
+let rest2 = abs(supply - icell) / itail * 100
 let rest_current_pct = rest1
 if rest2 gt rest1
   let rest_current_pct = rest2

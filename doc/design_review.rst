@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times. The first round (findings F1 to F9) worked concrete cases with the kit's models before any design work. A second reading of the plan and its specification gave the cases S1 to S5, which were taken into the plan as the changes C1 to C5. Those changes were then reviewed on their own, against the plan alone, at the worst corner (R1 to R8). Every fix is in the plan, and no limit was eased. A finding whose cell or bench is not built yet stays open here and has a row in signoff/pending.
+The plan has had three rounds of review. The first (findings F1 to F9) worked concrete cases with the kit's models before any design work. A second reading of the plan and its specification gave the cases S1 to S5, which were taken into the plan as the changes C1 to C5. A separate review then took those changes on their own, against the plan alone, and worked them at the worst corner (R1 to R8). The changes and fixes are recorded here and in the cells' configuration, and no limit was eased. A finding whose cell or bench is not built yet stays open here and has a row in signoff/pending.
 
 First round
 -----------
@@ -64,7 +64,7 @@ First round
 Second reading of the plan
 --------------------------
 
-These cases were found by reading the plan. Each was taken as a change to the plan, and the changes were reviewed before they were built.
+These cases were found by reading the plan. Each was taken as a change to the plan, and the changes went through their own review before they were built.
 
 .. list-table::
    :header-rows: 1
