@@ -8,9 +8,9 @@ xbias iref vbn vbp vdd 0 mcml_bias
 vicell pcell 0 {icell_mcml_buf}
 vitail ptail 0 {itail}
 
-* input pair at the nominal levels, toggling every 2 ns
-vin in 0 pulse({vdd} '{vdd}-0.3' 2n 100p 100p 1.9n 4n)
-vin_n in_n 0 pulse('{vdd}-0.3' {vdd} 2n 100p 100p 1.9n 4n)
+* input pair at the nominal levels, toggling every 4 ns so that each transition completes
+vin in 0 pulse({vdd} '{vdd}-0.3' 2n 100p 100p 3.9n 8n)
+vin_n in_n 0 pulse('{vdd}-0.3' {vdd} 2n 100p 100p 3.9n 8n)
 xdrv in in_n d d_n vbn vbp vdd 0 mcml_buf
 
 vdut vddut 0 {vdd}
@@ -28,15 +28,15 @@ op
 let static_swing = v(y) - v(y_n)
 set static_value = $&static_swing
 
-tran 2p 26n 0 2p
+tran 2p 42n 0 2p
 let icell = v(pcell)
 let itail = v(ptail)
 let supply = -i(vdut)
-meas tran high max supply from=9.5n to=26n
-meas tran low min supply from=9.5n to=26n
-meas tran average avg supply from=9.5n to=26n
-meas tran output_high find v(y) at=13.5n
-meas tran output_low find v(y) at=11.5n
+meas tran high max supply from=9.5n to=42n
+meas tran low min supply from=9.5n to=42n
+meas tran average avg supply from=9.5n to=42n
+meas tran output_high find v(y) at=17.9n
+meas tran output_low find v(y) at=13.9n
 let ripple_pct = high - icell[0]
 if icell[0] - low gt ripple_pct
   let ripple_pct = icell[0] - low

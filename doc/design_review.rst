@@ -79,9 +79,9 @@ These cases were found by reading the plan. Each was taken as a change to the pl
      - not built yet
      - C1: binding row sbox_function on every CI trace of both designs, and on all 16 plaintexts of one key at ss and ff.
    * - S2
-     - I_cell was to be generated from the same report that measures the current, so a tail 25 % low passed every row.
+     - I_cell was to be generated from the same report that measures the current, so a tail 25 % low passed every row. With mcml_bias's replica tail drawn 4 um wide instead of 3 um, the tails ran at 14.2 to 14.7 uA on the schematic at tt and ss (-40 and 125 C), while swing_margin (0.041 V at least), swing_headroom and balance still passed.
      - fixed
-     - C2: I_cell and I_tail are design values in the limits file (corner parameters), and the row tail_current holds each tail to 18 to 22 uA.
+     - C2: I_cell and I_tail are design values in the limits file (corner parameters), and the row tail_current holds each tail to 18 to 22 uA. In the same run rest_current read 27 to 29 %. The planted fault bias_tail_low makes that change and must fail tail_current.
    * - S3
      - The converters' VDDC PMOS would sit in the VDD well, so a VDDC-first power-up forward-biases their junctions and data-dependent well current reaches VDD.
      - not built yet
@@ -149,3 +149,66 @@ Review of the changes
      - Row tail_current for mcml_buf.
 
 The review of the changes also measured two figures of the plan outside them. A level shift of 0.15 V leaves the lower pair 15 to 22 mV short of saturation at ss and 125 C, so the two-level cells take the upper part of the 0.15 to 0.25 V range. A tail wide enough for headroom at 125 C (8 um by 0.5 um) moves 1.3 to 2 % per millivolt of VSS offset, against about 1 % for the narrow, long tails, so the strap interval is set for the tail that the cells use.
+
+Findings of the design work
+---------------------------
+
+These were found while the first two cells were designed and drawn. Each figure comes from the run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - mcml_buf's supply current moves by 13 to 25 % of I_tail through a transition, against 10 %. The triode loads' I-V is concave, so at the output crossing both loads together carry more than the tail, and the output common mode rises by about 50 mV. The tail node falls by 40 to 100 mV at the input crossing, and VBP moves by about 25 mV with each transition. Figures from `signoff run signoff/mcml.toml` on the extracted cell and from schematic runs of the ripple bench.
+     - high
+     - Open. Sizing the loads and pair did not reach 10 %. MOS gate capacitors from the outputs and the tail node to VDD reached 3.5 to 6 % on the schematic, but the output then reached only 0.11 to 0.17 V within 1.5 ns, below V_sw,min. Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. A load style with a near-linear I-V, or capacitive balance of every switching node that keeps the speed, is needed, and it changes the plan.
+     - Row ripple for mcml_buf, open in signoff/pending with the fault tail_gate_on_vdd, which cannot be judged while ripple fails.
+   * - D2
+     - A tail's current still changes 5 to 9 % between a drain-source voltage of 0.3 and 0.55 V at L = 8 um. With VBN from a two-level replica, mcml_buf carried 20.7 to 21.6 uA and failed rest_current.
+     - high
+     - mcml_bias's replica copies mcml_buf's one-level stack, which holds mcml_buf at 19.94 to 20.05 uA. This departs from the plan. A review of the departure (V1 to V4) shows that it does not hold the two-level cells, so it stands only for mcml_buf.
+     - rest_current and tail_current of mcml_buf. Open for the two-level cells.
+   * - D3
+     - The ripple bench only asked the output to move by 0.1 V, so a cell slowed until it never finished its swing (as the capacitor variants of D1 were) would have passed ripple.
+     - medium
+     - The bench toggles every 4 ns and asks each half period to end with at least 90 % of the static swing, or it gives no value.
+     - benches/ripple.sp.
+
+Review of the replica departure
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - V1
+     - A two-level tail on this VBN, widened by 5 %, carries 19.2 to 20.4 uA with a 0.2 V level shift over tt and ss, -40 to 125 C, a spread of 6.7 % that no width closes. A 0.25 V shift spreads by 12 % or more, a 0.15 V shift by 3.0 to 3.3 %.
+     - high
+     - Open. Bias the two-level tails from a two-level replica on their own track, lower every tail's overdrive, or state a smaller shift, to be decided with mcml_and2.
+     - Open: rest_current and tail_current of mcml_and2.
+   * - V2
+     - In the same stack the tail current dips by 8.6 to 18.8 % at the lower pair's crossing at ss (DC sweep).
+     - medium
+     - Open. A minimum tail VDS at the crossing, held by stack_headroom.
+     - Open: ripple and stack_headroom of mcml_and2.
+   * - V3
+     - The IREF pin sits 0.12 V below VDD at ss and -40 C. Fed from a PMOS mirror on VDD, mcml_buf's tail ran 6.5 to 20.5 % low at ss and -40 C, and a 50 mV step of VDD moved it by 2.2 uA.
+     - high
+     - Open. Keep the IREF pin at least 0.35 V below VDD at ss and -40 C, for example by taking IREF into an NMOS diode and mirroring it inside the cell.
+     - Open: the bias bench driven from a transistor mirror, with a stated IREF compliance.
+   * - V4
+     - 50 tails on VBN pull the loop's crossover from 26.6 to 6.0 MHz at ss and -40 C, so the pass device does not keep the row out of the loop. The phase margin falls to 37 degrees at ff with 20 tails, and a 10 % IREF step overshoots by 6 %.
+     - low
+     - Open. More compensation on BN for 45 degrees from 0 to 200 tails, with the range stated in the datasheet.
+     - Open: the bias row over tail counts of 1 to 200.

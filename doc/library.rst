@@ -85,3 +85,138 @@ Each cell's layout source, cells/NAME/layout.py, lists its devices with their si
 
    make views        # build/gds/*.gds and build/lef/*.lef
    make lef-update   # copies the rebuilt abstracts into lef/
+
+Cells
+-----
+
+mcml_bias
+~~~~~~~~~
+
+mcml_bias sets VBN and VBP for one row of cells. It sits near the middle of its row and takes its own IREF, because two bias cells on one reference would split it.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - function
+   * - IREF
+     - input
+     - Metal2
+     - reference current, 10 uA into the cell
+   * - VBN
+     - output
+     - Metal3 track
+     - gate bias of every tail in the row
+   * - VBP
+     - output
+     - Metal3 track
+     - gate bias of every PMOS load in the row
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+     - MCML supply and ground
+
+VBN comes from a replica of mcml_buf's stack. IREF flows through MNP, a half-size copy of the pair device with its gate at VDD, into MNT, one half of a tail. The source follower MNF, with its sink MNS, takes the IREF node down to the node BN that drives MNT's gate, so the loop sets BN where MNT carries exactly IREF at the stack's own drain voltage. MNR, an NMOS with its gate at VDD, passes BN to the VBN pin and keeps the row's gate capacitance out of the loop. MNC is a gate capacitor on the IREF node that keeps the loop stable. A unit tail, twice MNT, then carries 2 x IREF.
+
+VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the loops have no zero-current state and need no start-up circuit.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - type
+     - w / l (um), fingers
+     - role
+   * - MNP
+     - sg13_lv_nmos
+     - 0.9 / 0.13, 3
+     - half pair device, gate at VDD
+   * - MNT
+     - sg13_lv_nmos
+     - 3 / 3, 1
+     - half tail of the replica
+   * - MNF, MNS
+     - sg13_lv_nmos
+     - 2 / 0.5, 1 and 1 / 3, 1
+     - follower and its sink
+   * - MNR
+     - sg13_lv_nmos
+     - 2 / 0.5, 1
+     - pass device to VBN
+   * - MNC
+     - sg13_lv_nmos
+     - 4 / 4, 1
+     - loop capacitor on IREF
+   * - MRL, MRP, MRT
+     - as mcml_buf's MLA, MA, MT
+     - 1.2 / 0.5, 2; 1.8 / 0.13, 6; 6 / 3, 2
+     - replica half-gate
+   * - MS1, MS2
+     - sg13_lv_pmos
+     - 1 / 0.5, 1 and 2 / 0.5, 2
+     - swing reference
+   * - MO1, MO2, MO5
+     - sg13_lv_nmos
+     - 2 / 0.5, 1; 2 / 0.5, 1; 1 / 1, 1
+     - OTA input pair and its tail
+   * - MO3, MO4, MO6, MO7
+     - sg13_lv_pmos
+     - 4 / 1, 4
+     - OTA mirrors
+   * - MO8, MO9
+     - sg13_lv_nmos
+     - 4 / 1, 2
+     - OTA output mirror
+
+mcml_buf
+~~~~~~~~
+
+mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - function
+   * - A, A_N
+     - input
+     - Metal2, tracks 8 and 9
+     - differential input
+   * - Y, Y_N
+     - output
+     - Metal2, tracks 13 and 12
+     - differential output
+   * - VBN, VBP
+     - input
+     - Metal3 tracks
+     - bias from mcml_bias
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+     - MCML supply and ground
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - type
+     - w / l (um), fingers
+     - role
+   * - MT
+     - sg13_lv_nmos
+     - 6 / 3, 2
+     - tail, 20 uA from VBN
+   * - MA, MB
+     - sg13_lv_nmos
+     - 1.8 / 0.13, 6
+     - differential pair
+   * - MLA, MLB
+     - sg13_lv_pmos
+     - 1.2 / 0.5, 2
+     - triode loads on VBP
+
+The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads stay in triode at ss and -40 C, which keeps VBP above 0.19 V where the OTA can reach it. The two halves of the pair and the loads are drawn as mirror images, and the outputs cross over in Metal2 above the pin span so that Y and Y_N carry the same metal.
