@@ -165,7 +165,7 @@ These were found while the first two cells were designed and drawn. Each figure 
      - fix
      - test or run that covers it
    * - D1
-     - mcml_buf's supply current moves by 13 to 25 % of I_tail through a transition, against 10 %. The triode loads' I-V is concave, so at the output crossing both loads together carry more than the tail, and the output common mode rises by about 50 mV. The tail node falls by 40 to 100 mV at the input crossing, and VBP moves by about 25 mV with each transition. Figures from `signoff run signoff/mcml.toml` on the extracted cell and from schematic runs of the ripple bench.
+     - mcml_buf's supply current moves by 15 to 25 % of I_tail through a transition, against 10 %. The triode loads' I-V is concave, so at the output crossing both loads together carry more than the tail, and the output common mode rises by about 50 mV. The tail node falls by 40 to 100 mV at the input crossing, and VBP moves by about 25 mV with each transition. Figures from `signoff run signoff/mcml.toml` on commit 605d6d3 (extracted cell) and from schematic runs of the ripple bench with `signoff sim`.
      - high
      - Open. Sizing the loads and pair did not reach 10 %. MOS gate capacitors from the outputs and the tail node to VDD reached 3.5 to 6 % on the schematic, but the output then reached only 0.11 to 0.17 V within 1.5 ns, below V_sw,min. Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. A load style with a near-linear I-V, or capacitive balance of every switching node that keeps the speed, is needed, and it changes the plan.
      - Row ripple for mcml_buf, open in signoff/pending with the fault tail_gate_on_vdd, which cannot be judged while ripple fails.
