@@ -27,42 +27,56 @@ meas tran vbn_3 find v(vbn) at=5.99u
 meas tran vbp_3 find v(vbp) at=5.99u
 meas tran swing_3 find swing at=5.99u
 
-* distance from the settled values in units of the bands: VBN 2 mV, VBP 5 mV, swing 3 mV
+* last exit of each signal from its band after each event: VBN 2 mV, VBP 5 mV, swing 3 mV
 let n1 = abs(v(vbn) - vbn_1) / 2m
 let p1 = abs(v(vbp) - vbp_1) / 5m
 let s1 = abs(swing - swing_1) / 3m
-let band1 = n1 * (n1 ge p1) + p1 * (n1 lt p1)
-let band1 = band1 * (band1 ge s1) + s1 * (band1 lt s1)
 let n2 = abs(v(vbn) - vbn_2) / 2m
 let p2 = abs(v(vbp) - vbp_2) / 5m
 let s2 = abs(swing - swing_2) / 3m
-let band2 = n2 * (n2 ge p2) + p2 * (n2 lt p2)
-let band2 = band2 * (band2 ge s2) + s2 * (band2 lt s2)
 let n3 = abs(v(vbn) - vbn_3) / 2m
 let p3 = abs(v(vbp) - vbp_3) / 5m
 let s3 = abs(swing - swing_3) / 3m
-let band3 = n3 * (n3 ge p3) + p3 * (n3 lt p3)
-let band3 = band3 * (band3 ge s3) + s3 * (band3 lt s3)
 
-* last exit from the band after each event
-meas tran power_up when band1=1 fall=last from=0 to=1.99u
-meas tran iref_step when band2=1 fall=last from=2u to=3.99u
-meas tran vdd_step when band3=1 fall=last from=4u to=5.99u
+meas tran up_vbn when n1=1 fall=last from=0 to=1.99u
+meas tran up_vbp when p1=1 fall=last from=0 to=1.99u
+meas tran up_swing when s1=1 fall=last from=0 to=1.99u
+meas tran iref_vbn when n2=1 fall=last from=2u to=3.99u
+meas tran iref_vbp when p2=1 fall=last from=2u to=3.99u
+meas tran iref_swing when s2=1 fall=last from=2u to=3.99u
+meas tran vdd_vbn when n3=1 fall=last from=4u to=5.99u
+meas tran vdd_vbp when p3=1 fall=last from=4u to=5.99u
+meas tran vdd_swing when s3=1 fall=last from=4u to=5.99u
 
-let power_up_ns = power_up * 1e9
-let iref_step_ns = (iref_step - 2u) * 1e9
-let vdd_step_ns = (vdd_step - 4u) * 1e9
-let measured = power_up_ns + iref_step_ns + vdd_step_ns
-if measured ge 0
-  let settle_ns = power_up_ns
-  print settle_ns
-  let settle_ns = iref_step_ns
-  print settle_ns
-  let settle_ns = vdd_step_ns
-  print settle_ns
-else
-  echo "error: a settling time was not measured"
-end
+* power-up from 0, the steps from their own instants; each is printed and judged on its own, and a
+* value whose measure failed is dropped rather than printed again
+unlet settle_ns
+let settle_ns = up_vbn * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = up_vbp * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = up_swing * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = (iref_vbn - 2u) * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = (iref_vbp - 2u) * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = (iref_swing - 2u) * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = (vdd_vbn - 4u) * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = (vdd_vbp - 4u) * 1e9
+print settle_ns
+unlet settle_ns
+let settle_ns = (vdd_swing - 4u) * 1e9
+print settle_ns
 echo "vbn = $&vbn_1"
 echo "vbp = $&vbp_1"
 echo "swing_ref = $&swing_ref_1"

@@ -37,11 +37,6 @@ meas tran low min supply from=9.5n to=42n
 meas tran average avg supply from=9.5n to=42n
 meas tran output_high find v(y) at=17.9n
 meas tran output_low find v(y) at=13.9n
-let ripple_pct = high - icell[0]
-if icell[0] - low gt ripple_pct
-  let ripple_pct = icell[0] - low
-end
-let ripple_pct = ripple_pct / itail[0] * 100
 let ripple_mean_ua = average * 1e6
 * each half period must end with at least 90 % of the static swing, or the ripple is not a gate's
 let toggled = output_high - output_low
@@ -49,7 +44,13 @@ let needed = 0.9 * abs($static_value)
 if toggled lt needed
   echo "error: the output swung $&toggled V of the $static_value V static swing"
 else
-  print ripple_pct ripple_mean_ua
+  * the peaks above and below I_cell are printed and judged on their own
+  let ripple_pct = abs(high - icell[0]) / itail[0] * 100
+  print ripple_pct
+  unlet ripple_pct
+  let ripple_pct = abs(icell[0] - low) / itail[0] * 100
+  print ripple_pct
+  print ripple_mean_ua
 end
 .endc
 .end

@@ -58,30 +58,26 @@ let icell = v(pcell)
 let itail = v(ptail)
 let swing = (($high1 - $low1) + (high - low)) / 2
 let balance_pct = abs($low1 - low) / swing * 100
-* against one tail, which for a cell of several tails is tighter than against I_cell
-let rest1 = abs($supply1 - icell) / itail * 100
-let rest2 = abs(supply - icell) / itail * 100
-let rest_current_pct = rest1
-if rest2 gt rest1
-  let rest_current_pct = rest2
-end
-let tail_current_ua = $tail1 * 1e6
-if abs(tail - itail) gt abs($tail1 - itail)
-  let tail_current_ua = tail * 1e6
-end
-let stack_headroom = $headroom1
-if headroom lt $headroom1
-  let stack_headroom = headroom
-end
-let copy_error = abs($copy1 - 1)
-if abs(copy - 1) gt copy_error
-  let copy_error = abs(copy - 1)
-end
+print swing balance_pct
 
-print swing balance_pct rest_current_pct tail_current_ua
-if copy_error gt 0.02
-  echo "error: tail probe copy is off by $&copy_error of the tail current, sizes differ from mcml_buf"
+* both states are printed and each is judged; the offset is taken over one tail, which is tighter
+* than over I_cell for a cell of several tails
+let rest_current_pct = abs($supply1 - icell) / itail * 100
+print rest_current_pct
+let rest_current_pct = abs(supply - icell) / itail * 100
+print rest_current_pct
+let tail_current_ua = $tail1 * 1e6
+print tail_current_ua
+let tail_current_ua = tail * 1e6
+print tail_current_ua
+
+let copies_off = (abs($copy1 - 1) gt 0.02) + (abs(copy - 1) gt 0.02)
+if copies_off gt 0
+  echo "error: tail probe copy is off by more than 2 % of the tail current, sizes differ from mcml_buf"
 else
+  let stack_headroom = $headroom1
+  print stack_headroom
+  let stack_headroom = headroom
   print stack_headroom
 end
 .endc

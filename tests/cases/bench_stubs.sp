@@ -1,0 +1,25 @@
+* stand-in cells for the benches' own tests, made of ideal elements
+* mcml_buf: an RC-limited differential output, its swing cut to done after 1 ns, and a supply current
+* of 20 uA that bumps on rising and dips on falling transitions
+.subckt mcml_buf a a_n y y_n vbn vbp vdd vss
+bstate s vss v = v(a) > v(a_n) ? 1 : 0
+rstate s sf 1k
+cstate sf vss 50f
+bdone k vss v = time > 1n ? done : 1
+bswing w vss v = 0.3 * (1 + 0.38 - v(vbp)) * v(k)
+by y vss v = v(vdd) - v(w) * (1 - v(sf))
+byn y_n vss v = v(vdd) - v(w) * v(sf)
+bsupply vdd vss i = 20u + 4 * v(sf) * (1 - v(sf)) * (bump * v(s) - dip * (1 - v(s)))
+.ends
+
+* mcml_bias: VBN and VBP follow VDD and the IREF node through single time constants
+.subckt mcml_bias iref vbn vbp vdd vss
+rref iref vss 10k
+btn tn vss v = 0.45 * v(vdd) / 1.2 + 5 * (v(iref) - 0.1)
+rn tn vbn 1k
+cn vbn vss {tau_vbn / 1k}
+btp tp vss v = 0.38 * v(vdd) / 1.2 + vbp_iref * (v(iref) - 0.1)
+rp tp vbp 1k
+cp vbp vss {tau_vbp / 1k}
+bref ref vss v = v(vdd) - 0.31
+.ends

@@ -1,0 +1,62 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STUBS = ROOT / "tests" / "cases" / "bench_stubs.sp"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run(bench, tmp_path, **params):
+    """The bench's deck around the stand-in cells, with the corner's parameters; returns what it printed."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    values = {"vdd": 1.2, "itail": 20e-6, "icell_mcml_buf": 20e-6, "done": 1, "bump": 0, "dip": 0,
+              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2}
+    values.update(params)
+    deck = [lines[0], ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), STUBS.read_text()]
+    deck += lines[1:]
+    path = tmp_path / f"{bench}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    return result.stdout + result.stderr
+
+
+def figures(text, name):
+    return [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)]
+
+
+def test_ripple_is_the_peak_over_one_tail_in_both_orders(tmp_path):
+    up = figures(run("ripple", tmp_path, bump=3e-6, dip=1e-6), "ripple_pct")
+    down = figures(run("ripple", tmp_path, bump=1e-6, dip=3e-6), "ripple_pct")
+    assert max(up) == pytest.approx(15.0, rel=0.01)
+    assert max(down) == pytest.approx(15.0, rel=0.01)
+    assert sorted(up) == pytest.approx(sorted(down), rel=0.01)
+
+
+@pytest.mark.parametrize("done, measured", [(0.91, True), (0.89, False)])
+def test_ripple_needs_ninety_percent_of_the_static_swing(tmp_path, done, measured):
+    text = run("ripple", tmp_path, done=done, bump=1e-6)
+    assert bool(figures(text, "ripple_pct")) == measured
+    assert ("error: the output swung" in text) != measured
+
+
+def test_bias_settling_matches_a_single_time_constant(tmp_path):
+    text = run("bias", tmp_path)
+    settle = figures(text, "settle_ns")
+    assert len(settle) == 9
+
+    # each step ramps over 10 ns, which delays a single pole's tail by half the ramp
+    ramp = 5
+    assert settle[3] == pytest.approx(ramp + 50 * math.log(0.05 / 2e-3), rel=0.03)
+    assert settle[6] == pytest.approx(ramp + 50 * math.log(0.0225 / 2e-3), rel=0.03)
+    assert settle[4] == pytest.approx(ramp + 20 * math.log(0.02 / 5e-3), rel=0.03)
+
+
+def test_bias_gives_no_time_where_a_signal_never_leaves_its_band(tmp_path):
+    text = run("bias", tmp_path, vbp_iref=0)
+    assert len(figures(text, "settle_ns")) < 9
