@@ -122,6 +122,8 @@ VBN comes from a replica of mcml_buf's stack. IREF flows through MNP, a half-siz
 
 VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the loops have no zero-current state and need no start-up circuit.
 
+MCB holds VBP still while the row switches. It is an NMOS gate capacitor between VBP and VDD, with its channel on VBP and its gate on VDD, so it stays inverted over the whole range of VBP and fits the NMOS row. Without it, the loads' gate-drain capacitance kicked VBP by up to 60 mV at ss and -40 C, and the low level of a switching gate wandered by 0.2 V, because the OTA's output is a high-impedance node.
+
 .. list-table:: Devices
    :header-rows: 1
 
@@ -169,6 +171,10 @@ VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side o
      - sg13_lv_nmos
      - 4 / 1, 2
      - OTA output mirror
+   * - MCB
+     - sg13_lv_nmos
+     - 8 / 3, 2
+     - VBP decoupling capacitor to VDD
 
 mcml_buf
 ~~~~~~~~

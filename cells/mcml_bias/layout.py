@@ -24,10 +24,11 @@ DEVICES = [
     ("MO7", "sg13_lv_pmos", 4.0, 1.0, 4, 1, "top"),
     ("MO8", "sg13_lv_nmos", 4.0, 1.0, 2, 1, "top"),
     ("MO9", "sg13_lv_nmos", 4.0, 1.0, 2, 1, "top"),
+    ("MCB", "sg13_lv_nmos", 8.0, 3.0, 2, 1, "top"),
 ]
 
 # left to right; a number is extra space in um
-NMOS_ROW = ["MNC", "MNP", "MNT", "MNF", "MNS", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9"]
+NMOS_ROW = ["MNC", "MNP", "MNT", "MNF", "MNS", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9", "MCB"]
 PMOS_ROW = [11.5, "MRL", "MS1", "MS2", "MO3", "MO6", "MO4", "MO7"]
 
 

@@ -20,4 +20,5 @@ MO6 B A1 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
 MO7 VBP A2 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
 MO8 B B VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
 MO9 VBP B VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
+MCB VBP VDD VBP VSS sg13_lv_nmos m=1 w=8u l=3u ng=2
 .ENDS
