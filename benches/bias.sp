@@ -27,56 +27,54 @@ meas tran vbn_3 find v(vbn) at=5.99u
 meas tran vbp_3 find v(vbp) at=5.99u
 meas tran swing_3 find swing at=5.99u
 
-* last exit of each signal from its band after each event: VBN 2 mV, VBP 5 mV, swing 3 mV
-let n1 = abs(v(vbn) - vbn_1) / 2m
-let p1 = abs(v(vbp) - vbp_1) / 5m
-let s1 = abs(swing - swing_1) / 3m
-let n2 = abs(v(vbn) - vbn_2) / 2m
-let p2 = abs(v(vbp) - vbp_2) / 5m
-let s2 = abs(swing - swing_2) / 3m
-let n3 = abs(v(vbn) - vbn_3) / 2m
-let p3 = abs(v(vbp) - vbp_3) / 5m
-let s3 = abs(swing - swing_3) / 3m
+* distance of each signal from its settled value after each event, in units of its band:
+* VBN 2 mV, VBP 5 mV, swing 3 mV
+let e1n = abs(v(vbn) - vbn_1) / 2m
+let e1p = abs(v(vbp) - vbp_1) / 5m
+let e1s = abs(swing - swing_1) / 3m
+let e2n = abs(v(vbn) - vbn_2) / 2m
+let e2p = abs(v(vbp) - vbp_2) / 5m
+let e2s = abs(swing - swing_2) / 3m
+let e3n = abs(v(vbn) - vbn_3) / 2m
+let e3p = abs(v(vbp) - vbp_3) / 5m
+let e3s = abs(swing - swing_3) / 3m
 
-meas tran up_vbn when n1=1 fall=last from=0 to=1.99u
-meas tran up_vbp when p1=1 fall=last from=0 to=1.99u
-meas tran up_swing when s1=1 fall=last from=0 to=1.99u
-meas tran iref_vbn when n2=1 fall=last from=2u to=3.99u
-meas tran iref_vbp when p2=1 fall=last from=2u to=3.99u
-meas tran iref_swing when s2=1 fall=last from=2u to=3.99u
-meas tran vdd_vbn when n3=1 fall=last from=4u to=5.99u
-meas tran vdd_vbp when p3=1 fall=last from=4u to=5.99u
-meas tran vdd_swing when s3=1 fall=last from=4u to=5.99u
+* last exit from the band, from power-up at 0 and from each step's own instant; a signal that never
+* leaves its band has settled at once, and each time is printed and judged on its own
+foreach band n p s
+  meas tran peak max e1$band from=0 to=1.99u
+  unlet settle_ns
+  if peak ge 1
+    meas tran exit when e1$band=1 fall=last from=0 to=1.99u
+    let settle_ns = exit * 1e9
+  else
+    let settle_ns = 0
+  end
+  print settle_ns
+end
+foreach band n p s
+  meas tran peak max e2$band from=2u to=3.99u
+  unlet settle_ns
+  if peak ge 1
+    meas tran exit when e2$band=1 fall=last from=2u to=3.99u
+    let settle_ns = (exit - 2u) * 1e9
+  else
+    let settle_ns = 0
+  end
+  print settle_ns
+end
+foreach band n p s
+  meas tran peak max e3$band from=4u to=5.99u
+  unlet settle_ns
+  if peak ge 1
+    meas tran exit when e3$band=1 fall=last from=4u to=5.99u
+    let settle_ns = (exit - 4u) * 1e9
+  else
+    let settle_ns = 0
+  end
+  print settle_ns
+end
 
-* power-up from 0, the steps from their own instants; each is printed and judged on its own, and a
-* value whose measure failed is dropped rather than printed again
-unlet settle_ns
-let settle_ns = up_vbn * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = up_vbp * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = up_swing * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = (iref_vbn - 2u) * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = (iref_vbp - 2u) * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = (iref_swing - 2u) * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = (vdd_vbn - 4u) * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = (vdd_vbp - 4u) * 1e9
-print settle_ns
-unlet settle_ns
-let settle_ns = (vdd_swing - 4u) * 1e9
-print settle_ns
 echo "vbn = $&vbn_1"
 echo "vbp = $&vbp_1"
 echo "swing_ref = $&swing_ref_1"

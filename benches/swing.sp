@@ -4,7 +4,11 @@ swing: static levels, balance and resting current of mcml_buf
 .param tail_w=6u tail_l=3u tail_ng=2
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+* IREF from a PMOS mirror on VDD, as a reference block delivers it, so that the rows also hold the
+* bias cell's compliance at its IREF pin
+iref0 ird 0 10u
+xird ird ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+xirm iref ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xbias iref vbn vbp vdd 0 mcml_bias
 
 * design values as node voltages, for the control block

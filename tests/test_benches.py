@@ -57,6 +57,12 @@ def test_bias_settling_matches_a_single_time_constant(tmp_path):
     assert settle[4] == pytest.approx(ramp + 20 * math.log(0.02 / 5e-3), rel=0.03)
 
 
-def test_bias_gives_no_time_where_a_signal_never_leaves_its_band(tmp_path):
-    text = run("bias", tmp_path, vbp_iref=0)
-    assert len(figures(text, "settle_ns")) < 9
+@pytest.mark.parametrize("vbp_iref, settled_at_once", [(0.45, True), (0.55, False)])
+def test_bias_counts_a_signal_inside_its_band_as_settled(tmp_path, vbp_iref, settled_at_once):
+    # the IREF step moves the IREF node by 10 mV, so VBP steps by 4.5 or 5.5 mV against a 5 mV band
+    settle = figures(run("bias", tmp_path, vbp_iref=vbp_iref), "settle_ns")
+    assert len(settle) == 9
+    if settled_at_once:
+        assert settle[4] == 0
+    else:
+        assert settle[4] == pytest.approx(5 + 20 * math.log(5.5 / 5), abs=1.0)

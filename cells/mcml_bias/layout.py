@@ -5,9 +5,7 @@ SITES = None
 DEVICES = [
     # name  model           w    l     nf  m  gate contact
     ("MNP", "sg13_lv_nmos", 0.9, 0.13, 3, 1, "none"),
-    ("MNT", "sg13_lv_nmos", 3.0, 3.0, 1, 1, "top"),
-    ("MNF", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
-    ("MNS", "sg13_lv_nmos", 1.0, 3.0, 1, 1, "top"),
+    ("MNT", "sg13_lv_nmos", 3.05, 3.0, 1, 1, "top"),
     ("MNC", "sg13_lv_nmos", 4.0, 4.0, 1, 1, "top"),
     ("MNR", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
     ("MRL", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "top"),
@@ -28,8 +26,8 @@ DEVICES = [
 ]
 
 # left to right; a number is extra space in um
-NMOS_ROW = ["MNC", "MNP", "MNT", "MNF", "MNS", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9", "MCB"]
-PMOS_ROW = [11.5, "MRL", "MS1", "MS2", "MO3", "MO6", "MO4", "MO7"]
+NMOS_ROW = ["MNC", "MNP", "MNT", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9", "MCB"]
+PMOS_ROW = [11.5, "MRL", "MS1", "MS2", "MO4", "MO7", "MO3", "MO6"]
 
 
 def draw(cell):
