@@ -79,9 +79,9 @@ These cases were found by reading the plan. Each was taken as a change to the pl
      - not built yet
      - C1: binding row sbox_function on every CI trace of both designs, and on all 16 plaintexts of one key at ss and ff.
    * - S2
-     - I_cell was to be generated from the same report that measures the current, so a tail 25 % low passed every row. With mcml_bias's replica tail drawn 4 um wide instead of 3 um, the tails ran at 14.2 to 14.7 uA on the schematic at tt and ss (-40 and 125 C), while swing_margin (0.041 V at least), swing_headroom and balance still passed.
+     - I_cell was to be generated from the same report that measures the current, so a tail 25 % low passed every row. With mcml_bias's replica tail drawn 1 um wider than designed, the tails ran at 14.0 to 15.0 uA on the schematic at tt and ss (-40 and 125 C), while the swing held at 0.27 to 0.33 V and balance below 0.001 %.
      - fixed
-     - C2: I_cell and I_tail are design values in the limits file (corner parameters), and the row tail_current holds each tail to 18 to 22 uA. In the same run rest_current read 27 to 29 %. The planted fault bias_tail_low makes that change and must fail tail_current.
+     - C2: I_cell and I_tail are design values in the limits file (corner parameters), and the row tail_current holds each tail to 18 to 22 uA. In the same run rest_current read 25 to 30 %. The planted fault bias_tail_low makes that change and must fail tail_current.
    * - S3
      - The converters' VDDC PMOS would sit in the VDD well, so a VDDC-first power-up forward-biases their junctions and data-dependent well current reaches VDD.
      - not built yet
@@ -172,16 +172,23 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D2
      - A tail's current still changes 5 to 9 % between a drain-source voltage of 0.3 and 0.55 V at L = 8 um. With VBN from a two-level replica, mcml_buf carried 20.7 to 21.6 uA and failed rest_current.
      - high
-     - mcml_bias's replica copies mcml_buf's one-level stack, which holds mcml_buf at 19.94 to 20.05 uA. This departs from the plan. A review of the departure (V1 to V4) shows that it does not hold the two-level cells, so it stands only for mcml_buf.
+     - mcml_bias's replica copies mcml_buf's one-level stack, which holds mcml_buf within 2 % of 20 uA. This departs from the plan. A review of the departure (V1 to V4) shows that it does not hold the two-level cells, so it stands only for mcml_buf.
      - rest_current and tail_current of mcml_buf. Open for the two-level cells.
    * - D3
      - The ripple bench only asked the output to move by 0.1 V, so a cell slowed until it never finished its swing (as the capacitor variants of D1 were) would have passed ripple.
      - medium
      - The bench toggles every 4 ns and asks each half period to end with at least 90 % of the static swing, or it gives no value.
-     - benches/ripple.sp.
+     - benches/ripple.sp, and its test on stand-in cells at 89 and 91 % of the swing.
+   * - D4
+     - At -40 C VBP moved by up to 60 mV as the ripple bench's gates switched, because the OTA drives VBP from a high-impedance node. The low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss.
+     - high
+     - MCB, an NMOS gate capacitor of 24 um2 between VBP and VDD in mcml_bias. With it the output ends each half period at its static swing at every corner and temperature.
+     - The swing check of the ripple bench at tt and ss, -40 C.
 
 Review of the replica departure
 -------------------------------
+
+V1 to V4 were worked on the first version of the replica, in which a source follower drove the replica tail's gate from the IREF node. V1 and V2 turn on the tails' drain voltage at a given VBN, not on how the replica sets VBN, so they are taken to stand for the present diode replica too. They were not run again on it.
 
 .. list-table::
    :header-rows: 1
@@ -203,12 +210,12 @@ Review of the replica departure
      - Open. A minimum tail VDS at the crossing, held by stack_headroom.
      - Open: ripple and stack_headroom of mcml_and2.
    * - V3
-     - The IREF pin sits 0.12 V below VDD at ss and -40 C. Fed from a PMOS mirror on VDD, mcml_buf's tail ran 6.5 to 20.5 % low at ss and -40 C, and a 50 mV step of VDD moved it by 2.2 uA.
+     - The IREF pin sat 0.12 V below VDD at ss and -40 C. Fed from a PMOS mirror on VDD, mcml_buf's tail ran 6.5 to 20.5 % low at ss and -40 C, and a 50 mV step of VDD moved it by 2.2 uA.
      - high
-     - Open. Keep the IREF pin at least 0.35 V below VDD at ss and -40 C, for example by taking IREF into an NMOS diode and mirroring it inside the cell.
-     - Open: the bias bench driven from a transistor mirror, with a stated IREF compliance.
+     - Fixed. The replica's tail MNT is a diode on the IREF pin, with no follower, so the pin sits one gate-source voltage above VSS, at least 0.578 V below VDD at tt and ss. Copying IREF through an NMOS and a PMOS mirror instead left the tails 3 to 6 % low at ss, and a loop amplifier on the pin did not reach 45 degrees of phase margin with 3 % accuracy.
+     - The swing bench takes IREF from a PMOS mirror (4 um by 2 um) on VDD, so rest_current and tail_current hold the pin's compliance.
    * - V4
      - 50 tails on VBN pull the loop's crossover from 26.6 to 6.0 MHz at ss and -40 C, so the pass device does not keep the row out of the loop. The phase margin falls to 37 degrees at ff with 20 tails, and a 10 % IREF step overshoots by 6 %.
      - low
-     - Open. More compensation on BN for 45 degrees from 0 to 200 tails, with the range stated in the datasheet.
-     - Open: the bias row over tail counts of 1 to 200.
+     - Fixed with V3: the VBN side has no loop left. With Tian's injection at MNT's gate, the phase margin was 91.5 degrees or more at tt, ss and ff, -40 and 125 C, for 0 to 200 tails (schematic).
+     - The bias row settles with 50 tails at tt and ss. No bench sweeps the tail count yet.

@@ -118,9 +118,9 @@ mcml_bias sets VBN and VBP for one row of cells. It sits near the middle of its 
      - Metal1 rails
      - MCML supply and ground
 
-VBN comes from a replica of mcml_buf's stack. IREF flows through MNP, a half-size copy of the pair device with its gate at VDD, into MNT, one half of a tail. The source follower MNF, with its sink MNS, takes the IREF node down to the node BN that drives MNT's gate, so the loop sets BN where MNT carries exactly IREF at the stack's own drain voltage. MNR, an NMOS with its gate at VDD, passes BN to the VBN pin and keeps the row's gate capacitance out of the loop. MNC is a gate capacitor on the IREF node that keeps the loop stable. A unit tail, twice MNT, then carries 2 x IREF.
+VBN comes from a replica of mcml_buf's stack. IREF flows through MNP, a half-size copy of the pair device with its gate at VDD, into MNT, one half of a tail, whose gate sits on the IREF pin. The stack is thus a diode that carries exactly IREF, and a unit tail, twice MNT, carries 2 x IREF. The pin sits one gate-source voltage above VSS, which leaves at least 0.5 V below VDD for the reference block's current source. MNT is drawn 3.05 um wide instead of 3 um, because at tt MNP runs out of saturation and the replica's tail sees a lower drain voltage than mcml_buf's. MNR, an NMOS with its gate at VDD, passes the pin voltage to VBN and keeps the row's gate capacitance off the pin. MNC is a gate capacitor on the pin.
 
-VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the loops have no zero-current state and need no start-up circuit.
+VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the cell has no zero-current state and needs no start-up circuit.
 
 MCB holds VBP still while the row switches. It is an NMOS gate capacitor between VBP and VDD, with its channel on VBP and its gate on VDD, so it stays inverted over the whole range of VBP and fits the NMOS row. Without it, the loads' gate-drain capacitance kicked VBP by up to 60 mV at ss and -40 C, and the low level of a switching gate wandered by 0.2 V, because the OTA's output is a high-impedance node.
 
@@ -137,12 +137,8 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
      - half pair device, gate at VDD
    * - MNT
      - sg13_lv_nmos
-     - 3 / 3, 1
-     - half tail of the replica
-   * - MNF, MNS
-     - sg13_lv_nmos
-     - 2 / 0.5, 1 and 1 / 3, 1
-     - follower and its sink
+     - 3.05 / 3, 1
+     - half tail of the replica, diode on IREF
    * - MNR
      - sg13_lv_nmos
      - 2 / 0.5, 1
@@ -150,7 +146,7 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
    * - MNC
      - sg13_lv_nmos
      - 4 / 4, 1
-     - loop capacitor on IREF
+     - capacitor on IREF
    * - MRL, MRP, MRT
      - as mcml_buf's MLA, MA, MT
      - 1.2 / 0.5, 2; 1.8 / 0.13, 6; 6 / 3, 2
