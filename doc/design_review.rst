@@ -165,9 +165,9 @@ These were found while the first two cells were designed and drawn. Each figure 
      - fix
      - test or run that covers it
    * - D1
-     - mcml_buf's supply current moves by 15 to 25 % of I_tail through a transition, against 10 %. The triode loads' I-V is concave, so at the output crossing both loads together carry more than the tail, and the output common mode rises by about 50 mV. The tail node falls by 40 to 100 mV at the input crossing, and VBP moves by about 25 mV with each transition. Figures from `signoff run signoff/mcml.toml` on commit 605d6d3 (extracted cell) and from schematic runs of the ripple bench with `signoff sim`.
+     - mcml_buf's supply current rises by 16 to 25 % of I_tail at each output crossing, against 10 % (`signoff run signoff/mcml.toml` on commit 52ac5fa, extracted cell). The triode loads' I-V is concave, so at the crossing both loads together carry more than the tail, and the output common mode rises by about 50 mV. The charge for that rise comes through the cell's own VDD, because the output's capacitance is mostly the next gates' inputs. The tail node falls by 40 to 100 mV at the input crossing, which gives a smaller dip.
      - high
-     - Open. Sizing the loads and pair did not reach 10 %. MOS gate capacitors from the outputs and the tail node to VDD reached 3.5 to 6 % on the schematic, but the output then reached only 0.11 to 0.17 V within 1.5 ns, below V_sw,min. Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. A load style with a near-linear I-V, or capacitive balance of every switching node that keeps the speed, is needed, and it changes the plan.
+     - Open. Sizing the loads and pair, a smaller swing, and PMOS diodes beside the loads did not reach 10 % (schematic). Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. The best candidate so far, a pair of half the width with MOS gate capacitors to VDD on Y and Y_N (1.5 um by 1.5 um) and on the tail node (1 um by 1 um), reached 5.4 to 6.2 % at -40 and 25 C but 10.2 % at tt and 14.6 % at ss at 125 C, where the dip at the input crossing dominates, and it was 30 to 55 % slower to 90 % of the swing. A fix changes the gate or the plan.
      - Row ripple for mcml_buf, open in signoff/pending with the fault tail_gate_on_vdd, which cannot be judged while ripple fails.
    * - D2
      - A tail's current still changes 5 to 9 % between a drain-source voltage of 0.3 and 0.55 V at L = 8 um. With VBN from a two-level replica, mcml_buf carried 20.7 to 21.6 uA and failed rest_current.
@@ -180,9 +180,9 @@ These were found while the first two cells were designed and drawn. Each figure 
      - The bench toggles every 4 ns and asks each half period to end with at least 90 % of the static swing, or it gives no value.
      - benches/ripple.sp, and its test on stand-in cells at 89 and 91 % of the swing.
    * - D4
-     - At -40 C VBP moved by up to 60 mV as the ripple bench's gates switched, because the OTA drives VBP from a high-impedance node. The low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss.
+     - At -40 C the VBP loop of mcml_bias broke into a growing oscillation of about 7.5 ns period once the gates in the ripple bench switched. VBP moved by up to 60 mV, the low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss. The bias bench, whose gates do not switch, did not show it.
      - high
-     - MCB, an NMOS gate capacitor of 24 um2 between VBP and VDD in mcml_bias. With it the output ends each half period at its static swing at every corner and temperature.
+     - MCB, an NMOS gate capacitor of 24 um2 between VBP and VDD in mcml_bias, which makes VBP the OTA's dominant pole. With it the output ends each half period at its static swing at every corner and temperature, and a PMOS capacitor of the same area held VBP to 2 mV peak to peak at ss and -40 C (schematic).
      - The swing check of the ripple bench at tt and ss, -40 C.
 
 Review of the replica departure

@@ -226,7 +226,7 @@ The tail is long so that its current changes little with its drain voltage, and 
 Figures
 -------
 
-The figures below come from `signoff run signoff/mcml.toml` on commit 605d6d3 (last line SIGNOFF OPEN), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench.
+The figures below come from `signoff run signoff/mcml.toml` on commit 52ac5fa (last line SIGNOFF OPEN), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin.
 
 .. list-table:: mcml_buf
    :header-rows: 1
@@ -241,52 +241,52 @@ The figures below come from `signoff run signoff/mcml.toml` on commit 605d6d3 (l
    * - swing (V)
      - 0.318
      - 0.306
-     - 0.285
-     - 0.347
-     - 0.338
-     - 0.323
+     - 0.286
+     - 0.346
+     - 0.337
+     - 0.322
    * - V_sw,min (V)
-     - 0.183
+     - 0.184
      - 0.203
      - 0.240
-     - 0.173
-     - 0.193
+     - 0.172
+     - 0.192
      - 0.230
    * - V_sw,max (V)
      - 0.521
      - 0.480
      - 0.406
      - 0.572
-     - 0.535
+     - 0.534
      - 0.464
    * - swing margin (V)
      - 0.134
      - 0.103
-     - 0.045
+     - 0.046
      - 0.174
      - 0.145
      - 0.092
    * - swing headroom (V)
      - 0.203
      - 0.174
-     - 0.121
+     - 0.120
      - 0.226
      - 0.197
      - 0.142
    * - tail current (uA)
-     - 20.01
-     - 20.02
-     - 20.05
-     - 19.94
-     - 19.95
-     - 19.97
+     - 20.17
+     - 20.19
+     - 20.24
+     - 19.60
+     - 19.62
+     - 19.67
    * - resting current less I_cell (% of I_tail)
-     - 0.04
-     - 0.11
-     - 0.26
-     - 0.30
-     - 0.24
-     - 0.15
+     - 0.83
+     - 0.96
+     - 1.22
+     - 2.00
+     - 1.91
+     - 1.67
    * - balance (%)
      - below 0.001
      - below 0.001
@@ -295,21 +295,28 @@ The figures below come from `signoff run signoff/mcml.toml` on commit 605d6d3 (l
      - below 0.001
      - below 0.001
    * - tail VDS over VDSAT (V)
-     - 0.338
-     - 0.324
-     - 0.295
-     - 0.170
-     - 0.152
-     - 0.119
-   * - ripple (% of I_tail)
-     - no value
-     - 19.8
-     - 15.0
-     - no value
-     - 24.5
-     - 17.1
+     - 0.337
+     - 0.323
+     - 0.294
+     - 0.172
+     - 0.155
+     - 0.122
+   * - ripple above I_cell (% of I_tail)
+     - 24.9
+     - 21.6
+     - 16.4
+     - 24.2
+     - 21.4
+     - 16.8
+   * - ripple below I_cell (% of I_tail)
+     - 6.7
+     - 5.4
+     - 3.8
+     - 10.2
+     - 9.0
+     - 7.2
 
-The ripple limit of 10 % is not met. At -40 C the ripple bench gives no value, because the output ends each half period at only 0.27 V (tt) and 0.26 V (ss) of its static swing, so the run does not count as a complete transition. The causes and the fixes tried are in the design review (D1). I_cell is 20 uA for mcml_buf.
+The ripple limit of 10 % is not met. The peak above I_cell comes at each output crossing, where the triode loads together carry more than the tail. The causes and the fixes tried are in the design review (D1). I_cell is 20 uA for mcml_buf.
 
 .. list-table:: mcml_bias
    :header-rows: 1
@@ -318,25 +325,25 @@ The ripple limit of 10 % is not met. At -40 C the ripple bench gives no value, b
      - tt 25 C
      - ss 125 C
    * - VBN (V)
-     - 0.454
-     - 0.504
+     - 0.455
+     - 0.502
    * - VBP (V)
-     - 0.383
-     - 0.189
+     - 0.381
+     - 0.192
    * - swing reference (V)
      - 0.310
-     - 0.315
+     - 0.314
    * - settling after power-up (ns)
-     - 418
-     - 407
+     - 204
+     - 527
    * - settling after a 10 % step of IREF (ns)
-     - 61
-     - 91
+     - 199
+     - 367
    * - settling after a 5 % step of VDD (ns)
-     - 22
-     - 36
+     - 11
+     - 64
 
-Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP. The limit is 1000 ns. Schematic runs of the bias bench over tt and ss at -40, 25 and 125 C put the swing reference between 0.291 and 0.340 V, and the cell draws 33 to 39 uA from VDD besides IREF.
+Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. A signal that never leaves its band counts as settled at once. The limit is 1000 ns. Schematic runs of the bias bench over tt and ss at -40, 25 and 125 C put the swing reference between 0.29 and 0.34 V.
 
 .. list-table:: Area
    :header-rows: 1
@@ -350,8 +357,8 @@ Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV 
      - 8.64 x 7.56
      - 65.3
    * - mcml_bias
-     - 95
-     - 45.6 x 7.56
-     - 344.7
+     - 98
+     - 47.04 x 7.56
+     - 355.6
 
 The V_sw,min hand check after the same run compares the swept 0.203 V at tt and 25 C with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.134 V, so the square law puts the 98 % point at 1.2 x 0.134 = 0.161 V, a ratio of 1.26. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
