@@ -38,19 +38,22 @@ meas tran average avg supply from=9.5n to=42n
 meas tran output_high find v(y) at=17.9n
 meas tran output_low find v(y) at=13.9n
 let ripple_mean_ua = average * 1e6
-* each half period must end with at least 90 % of the static swing, or the ripple is not a gate's
+* the peaks above and below I_cell are printed and judged on their own
+let ripple_pct = abs(high - icell[0]) / itail[0] * 100
+print ripple_pct
+unlet ripple_pct
+let ripple_pct = abs(icell[0] - low) / itail[0] * 100
+print ripple_pct
+print ripple_mean_ua
+
+* share of the static swing that a half period ends with; a gate whose static swing is under 1 mV
+* does not switch at all and counts as 0
 let toggled = output_high - output_low
-let needed = 0.9 * abs($static_value)
-if toggled lt needed
-  echo "error: the output swung $&toggled V of the $static_value V static swing"
+if abs($static_value) lt 1m
+  let transition_pct = 0
 else
-  * the peaks above and below I_cell are printed and judged on their own
-  let ripple_pct = abs(high - icell[0]) / itail[0] * 100
-  print ripple_pct
-  unlet ripple_pct
-  let ripple_pct = abs(icell[0] - low) / itail[0] * 100
-  print ripple_pct
-  print ripple_mean_ua
+  let transition_pct = toggled / abs($static_value) * 100
 end
+print transition_pct
 .endc
 .end

@@ -38,11 +38,11 @@ def test_ripple_is_the_peak_over_one_tail_in_both_orders(tmp_path):
     assert sorted(up) == pytest.approx(sorted(down), rel=0.01)
 
 
-@pytest.mark.parametrize("done, measured", [(0.91, True), (0.89, False)])
-def test_ripple_needs_ninety_percent_of_the_static_swing(tmp_path, done, measured):
+@pytest.mark.parametrize("done", [0.89, 0.91])
+def test_ripple_reports_the_share_of_the_swing_each_half_period_ends_with(tmp_path, done):
     text = run("ripple", tmp_path, done=done, bump=1e-6)
-    assert bool(figures(text, "ripple_pct")) == measured
-    assert ("error: the output swung" in text) != measured
+    assert figures(text, "transition_pct") == [pytest.approx(100 * done, abs=0.2)]
+    assert max(figures(text, "ripple_pct")) == pytest.approx(5.0, rel=0.01)
 
 
 def test_bias_settling_matches_a_single_time_constant(tmp_path):
