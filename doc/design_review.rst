@@ -167,7 +167,7 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D1
      - mcml_buf's supply current rises by 16 to 25 % of I_tail at each output crossing, against 10 % (`signoff run signoff/mcml.toml` on commit 52ac5fa, extracted cell). The triode loads' I-V is concave, so at the crossing both loads together carry more than the tail, and the output common mode rises by about 50 mV. The charge for that rise comes through the cell's own VDD, because the output's capacitance is mostly the next gates' inputs. The tail node falls by 40 to 100 mV at the input crossing, which gives a smaller dip.
      - high
-     - Open. Sizing the loads and pair, a smaller swing, and PMOS diodes beside the loads did not reach 10 % (schematic). Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. The best candidate so far, a pair of half the width with MOS gate capacitors to VDD on Y and Y_N (1.5 um by 1.5 um) and on the tail node (1 um by 1 um), reached 5.4 to 6.2 % at -40 and 25 C but 10.2 % at tt and 14.6 % at ss at 125 C, where the dip at the input crossing dominates, and it was 30 to 55 % slower to 90 % of the swing. A fix changes the gate or the plan.
+     - Open. Sizing the loads and pair, a smaller swing, and PMOS diodes beside the loads did not reach 10 % (schematic). Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. The best candidate so far, a pair of half the width with MOS gate capacitors to VDD on Y and Y_N (1.5 um by 1.5 um) and on the tail node (1 um by 1 um), reached 5.4 to 6.2 % at -40 and 25 C but 10.2 % at tt and 14.6 % at ss at 125 C, where the dip at the input crossing dominates, and it was 30 to 55 % slower to 90 % of the swing. A fix changes the gate or the plan. The capacitor candidate was proposed as C6 and not built after its review (W1 to W6 below).
      - Row ripple for mcml_buf, open in signoff/pending with the fault tail_gate_on_vdd, which cannot be judged while ripple fails.
    * - D2
      - A tail's current still changes 5 to 9 % between a drain-source voltage of 0.3 and 0.55 V at L = 8 um. With VBN from a two-level replica, mcml_buf carried 20.7 to 21.6 uA and failed rest_current.
@@ -177,8 +177,8 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D3
      - The ripple bench only asked the output to move by 0.1 V, so a cell slowed until it never finished its swing (as the capacitor variants of D1 were) would have passed ripple.
      - medium
-     - The bench toggles every 4 ns and asks each half period to end with at least 90 % of the static swing, or it gives no value.
-     - benches/ripple.sp, and its test on stand-in cells at 89 and 91 % of the swing.
+     - The bench toggles every 4 ns and prints the share of the static swing that each half period ends with, and the row ripple_transitions holds it at 90 % or more. A gate that does not switch at all counts as 0 %, and its ripple is still printed and judged.
+     - Row ripple_transitions, and the bench's test on stand-in cells at 89 and 91 % of the swing.
    * - D4
      - At -40 C the VBP loop of mcml_bias broke into a growing oscillation of about 7.5 ns period once the gates in the ripple bench switched. VBP moved by up to 60 mV, the low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss. The bias bench, whose gates do not switch, did not show it.
      - high
@@ -219,3 +219,48 @@ V1 to V4 were worked on the first version of the replica, in which a source foll
      - low
      - Fixed with V3: the VBN side has no loop left. With Tian's injection at MNT's gate, the phase margin was 91.5 degrees or more at tt, ss and ff, -40 and 125 C, for 0 to 200 tails (schematic).
      - The bias row settles with 50 tails at tt and ss. No bench sweeps the tail count yet.
+
+Review of the balance capacitors
+--------------------------------
+
+A change C6 was proposed for D1: three MOS capacitors in every gate (a PMOS of 0.5 um by 6 um on each output with its source and drain on VSS and its well on VDD, and an inverted 1 um by 1 um PMOS from the tail node to VDD), with the pair halved to 0.9 um. On the schematic it gave 3.6 to 7.6 % ripple at tt and ss, -40 to 125 C, 27 to 31 % slower. Its review worked the cases below on a gate of its own and found the change not sound, so C6 was not built, and D1 stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - W1
+     - The gain comes from slower edges, not from balance. A capacitor to VDD adds no term to the cell's own supply current, which is I_tail plus each node's capacitance to VSS times its slope. With the capacitors on every gate the ripple was 10.7 % (tt, -40 C); with none on the cell under test but on its neighbours, 10.3 %; with narrow pairs and no capacitors anywhere, 16.0 %. A cell built without its capacitors would pass the ripple row, driven by a slow driver.
+     - high
+     - Drive the cell in the ripple bench at the fastest legal input edge, so that its own parts are what is tested, and plant faults that remove the capacitors.
+     - Open, with D1.
+   * - W2
+     - The result holds only at fan-out 4. With fan-out 1, 4 and 8 the ripple was 6.4, 10.7 and 14.5 % at tt and -40 C, and 18.8 to 22.1 % with 10 to 20 fF of wire added to fan-out 4.
+     - high
+     - Run the ripple row at the largest load the library allows, or derive a maximum load from ripple against load and state it in Liberty.
+     - Open: ripple swept over load.
+   * - W3
+     - The halved pair raises V_sw,min by 37 to 39 mV, to 0.302 V at tt and 125 C, above a 0.30 V swing, and costs a two-level stack 31 to 40 mV of tail headroom at ss.
+     - medium
+     - Keep the wide pair on lower levels, or show the budget of mcml_and2 first.
+     - Open, with mcml_and2.
+   * - W4
+     - The tail capacitor measured 9 to 13 fF, not 1 fF, and removing it lowered the ripple.
+     - low
+     - Drop it, or show what it gains.
+     - Open.
+   * - W5
+     - At ff (1.32 V, -40 C) the ripple was 13.0 %, higher than at tt, and the demonstrator runs at ff.
+     - low
+     - Include ff in the evidence for any ripple fix.
+     - Open: the demonstrator's sbox_ripple at ff.
+   * - W6
+     - A 6 um capacitor does not stand in the 2.52 um NWell strip; laid flat, the two add about 28 sites to every cell, and their VSS diffusion needs a strap into the NWell.
+     - low
+     - State the area, or choose a shape that fits.
+     - Open.

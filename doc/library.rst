@@ -228,7 +228,7 @@ The tail is long so that its current changes little with its drain voltage, and 
 Figures
 -------
 
-The figures below come from `signoff run signoff/mcml.toml` on commit 52ac5fa (last line SIGNOFF OPEN), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin.
+The figures below come from `signoff run signoff/mcml.toml` on commit 52ac5fa (last line SIGNOFF OPEN), and the swing at the end of each half period from the same command on commit e3e54f9, on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin.
 
 .. list-table:: mcml_buf
    :header-rows: 1
@@ -317,6 +317,13 @@ The figures below come from `signoff run signoff/mcml.toml` on commit 52ac5fa (l
      - 10.2
      - 9.0
      - 7.2
+   * - swing at the end of each half period (% of static)
+     - 96.0
+     - 98.3
+     - 99.6
+     - 93.1
+     - 96.2
+     - 98.8
 
 The ripple limit of 10 % is not met. The peak above I_cell comes at each output crossing, where the triode loads together carry more than the tail. The causes and the fixes tried are in the design review (D1). I_cell is 20 uA for mcml_buf.
 
