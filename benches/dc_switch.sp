@@ -1,7 +1,7 @@
 dc_switch: swing limits of the mcml_buf pair level
 
 * pair and tail sizes as in cells/mcml_buf/mcml_buf.cdl
-.param pair_w=1.8u pair_l=130n pair_ng=6
+.param pair_w=1.8u pair_l=130n pair_ng=4
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u

@@ -4,12 +4,12 @@ SITES = None
 
 DEVICES = [
     # name  model           w    l     nf  m  gate contact
-    ("MNP", "sg13_lv_nmos", 0.9, 0.13, 3, 1, "none"),
+    ("MNP", "sg13_lv_nmos", 0.9, 0.13, 2, 1, "none"),
     ("MNT", "sg13_lv_nmos", 3.05, 3.0, 1, 1, "top"),
     ("MNC", "sg13_lv_nmos", 4.0, 4.0, 1, 1, "top"),
     ("MNR", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
     ("MRL", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "top"),
-    ("MRP", "sg13_lv_nmos", 1.8, 0.13, 6, 1, "none"),
+    ("MRP", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
     ("MRT", "sg13_lv_nmos", 6.0, 3.0, 2, 1, "top"),
     ("MS1", "sg13_lv_pmos", 1.0, 0.5, 1, 1, "top"),
     ("MS2", "sg13_lv_pmos", 2.0, 0.5, 2, 1, "top"),

@@ -1,29 +1,29 @@
 from snic import template
 from snic.layout import BAR_GAP, PAD_METAL1, PAD_UPPER, VIA_HALF, box
-from snic.template import GATPOLY, GATPOLY_SPACE, METAL1, METAL1_SPACE, METAL2, VBN_Y, VBP_Y
+from snic.template import (ACTIV_SPACE, GATPOLY_SPACE, METAL1, METAL1_SPACE, METAL2, METAL2_SPACE, NWELL_BOTTOM,
+                           VBN_Y, VBP_Y)
 
 SITES = 18
 
 DEVICES = [
     # name  model           w    l     nf  m  gate contact
     ("MT", "sg13_lv_nmos", 6.0, 3.0, 2, 1, "bottom"),
-    ("MA", "sg13_lv_nmos", 1.8, 0.13, 6, 1, "none"),
-    ("MB", "sg13_lv_nmos", 1.8, 0.13, 6, 1, "none"),
+    ("MA", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
+    ("MB", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
     ("MLA", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "none"),
     ("MLB", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "none"),
 ]
 
 # site tracks of the Metal2 pins, the inputs on the two middle ones
-TRACKS = {"A": 8, "A_N": 9, "Y_N": 12, "Y": 13}
+TRACKS = {"A": 8, "A_N": 9, "Y": 12, "Y_N": 13}
 
 STRIP = 0.26
-PAIR_BAR = 0.30
-INPUT_PAD = 0.22
+DRAIN_STRIP = 2 * PAD_METAL1[1]
+GATE_PAD = (0.22, 0.41)
+GATE_BAR = 0.20
 NWELL_NACTIV_SPACE = 0.31
-
-# Metal2 runs over the pin span on which the outputs cross
-CROSS_Y_N = template.PIN_TOP + template.METAL2_SPACE + template.PIN_WIDTH / 2
-CROSS_Y = CROSS_Y_N + template.PIN_WIDTH + template.METAL2_SPACE
+NWELL_PACTIV_ENCLOSURE = 0.31
+POLY_ACTIV_SPACE = 0.07
 
 
 def draw(cell):
@@ -42,67 +42,68 @@ def draw(cell):
     cell.to_vss(tail.sd[0])
     cell.to_vss(tail.sd[-1])
 
-    # pairs, under the NWell by its spacing and kept from the middle for the gate contacts
+    # pairs, their fingers' ends clear of the tail's poly, sources towards the middle
     pair = cell.draft("MA")
-    inner_edge = x_a - VIA_HALF - 0.01 - METAL1_SPACE - (pair.sd[-1].right - pair.activ.right)
-    y = template.NWELL_BOTTOM - NWELL_NACTIV_SPACE - pair.activ.height() / 2
-    left = cell.place("MA", inner_edge - pair.activ.width() / 2, y)
-    right = cell.place("MB", width - inner_edge + pair.activ.width() / 2, y, mirror=True)
-    if left.activ.bottom - BAR_GAP - PAIR_BAR < tail.poly.top + GATPOLY_SPACE - 1e-6:
-        raise ValueError("the pairs' gate bars come too close to the tail's poly")
+    endcap = pair.activ.bottom - pair.poly.bottom
+    bottom = max(tail.activ.top + ACTIV_SPACE, tail.poly.top + POLY_ACTIV_SPACE, tail.poly.top + GATPOLY_SPACE + endcap)
+    y = bottom + pair.activ.height() / 2
+    if bottom + pair.activ.height() > NWELL_BOTTOM - NWELL_NACTIV_SPACE + 1e-6:
+        raise ValueError("the pairs do not fit between the tail and the NWell")
+    offset = ACTIV_SPACE / 2 + pair.activ.width() / 2
+    left = cell.place("MA", middle - offset, y)
+    right = cell.place("MB", middle + offset, y, mirror=True)
 
-    # tail node, a strip under the pairs that the even columns reach down to
+    # tail node, a strip under the pairs that the source columns reach down to
     strip_bottom = tail.sd[1].top + METAL1_SPACE
     strip = cell.rect(METAL1, box(left.sd[0].left, strip_bottom, right.sd[-1].right, strip_bottom + STRIP))
+    if strip.top > left.sd[1].bottom - METAL1_SPACE + 1e-6:
+        raise ValueError("the tail strip comes too close to the drain columns")
     cell.rect(METAL1, box(tail.sd[1].left, tail.sd[1].top, tail.sd[1].right, strip.top))
     for device in (left, right):
         for column in device.sd[0::2]:
             cell.rect(METAL1, box(column.left, strip.bottom, column.right, column.top))
 
-    # inputs, a poly bar under each pair and a contact at its inner end under the pin
+    # inputs, a poly bar over each pair and a contact at its inner end under the pin
     for device, x, net, side in ((left, x_a, "A", "right"), (right, x_a_n, "A_N", "left")):
-        bar = cell.gate_bar(device, "bottom", height=PAIR_BAR, **{side: x})
-        y_contact = device.activ.center().y
-        cell.rect(GATPOLY, box(x - 0.15, bar.bottom, x + 0.15, y_contact + 0.15))
-        cell.gate_contact(x, y_contact, along="y")
+        cell.gate_bar(device, "top", height=GATE_BAR, **{side: x})
+        y_contact = cell.bar_contact_y(device, "top")
+        cell.gate_contact(x, y_contact)
+        pad = cell.via(x, y_contact, along="x")
+        cell.rect(METAL1, box(x - GATE_PAD[0] / 2, pad.bottom, x + GATE_PAD[0] / 2, pad.bottom + GATE_PAD[1]))
         cell.pin(net, TRACKS[net])
-        pad = cell.via(x, y_contact)
-        cell.rect(METAL1, box(pad.left, y_contact - INPUT_PAD, pad.right, y_contact + INPUT_PAD))
 
-    # outputs, the odd columns up to a bar over each pair and the innermost on up to the crossing
-    bar_bottom = left.sd[0].top + METAL1_SPACE
-    bar_top = bar_bottom + STRIP
-    top = CROSS_Y + PAD_UPPER[1]
-    for device, inner in ((left, left.sd[5]), (right, right.sd[1])):
+    # drains, a strip above each pair's gate bar joining its two drain columns
+    drain_bottom = left.activ.top + BAR_GAP + GATE_BAR
+    drains = {}
+    for device, net in ((left, "Y_N"), (right, "Y")):
         odd = device.sd[1::2]
-        cell.rect(METAL1, box(odd[0].left, bar_bottom, odd[-1].right, bar_top))
+        drains[net] = cell.rect(METAL1, box(odd[0].left, drain_bottom, odd[-1].right, drain_bottom + DRAIN_STRIP))
         for column in odd:
-            cell.rect(METAL1, box(column.left, column.bottom, column.right, bar_top))
-        cell.rect(METAL1, box(inner.left, bar_top, inner.right, top))
+            cell.rect(METAL1, box(column.left, column.bottom, column.right, drain_bottom + DRAIN_STRIP))
 
-    # loads, crossed over with MLB above MA and MLA above MB, gate bars under the VBP track
-    load = cell.draft("MLA")
-    reach = load.sd[-1].right - load.activ.center().x
-    x = left.sd[5].center().x - PAD_UPPER[0] - METAL1_SPACE - reach
-    activ_top = VBP_Y - (cell.bar_contact_y(load, "top") - load.activ.top)
-    y = activ_top - load.activ.height() / 2
-    load_left = cell.place("MLB", x, y)
-    load_right = cell.place("MLA", width - x, y, mirror=True)
-    for device in (load_left, load_right):
-        cell.gate_bar(device, "top")
+    # loads over their own pairs, low in the NWell with their tops level, gates up to the VBP track
+    heights = {name: cell.draft(name).activ.height() for name in ("MLA", "MLB")}
+    load_top = NWELL_BOTTOM + NWELL_PACTIV_ENCLOSURE + max(heights.values())
+    loads = {}
+    for name, net, device, mirror in (("MLA", "Y_N", left, False), ("MLB", "Y", right, True)):
+        loads[net] = cell.place(name, device.activ.center().x, load_top - heights[name] / 2, mirror=mirror)
+    for net, device in loads.items():
         drain = device.sd[1]
-        cell.gate_contact(drain.center().x, VBP_Y)
-        cell.bias("VBP", drain.center().x)
-        cell.rect(METAL1, box(drain.left, CROSS_Y_N - PAD_METAL1[1], drain.right, drain.bottom))
+        cell.rect(METAL1, box(drain.left, drains[net].top, drain.right, drain.bottom))
+        cell.gate_bar(device, "top", height=GATE_BAR)
+        y_contact = cell.bar_contact_y(device, "top")
+        gate = cell.gate_contact(drain.center().x, y_contact)
+        stack = cell.bias("VBP", drain.center().x)
+        cell.rect(METAL1, box(gate.left, gate.bottom, gate.right, stack.top))
         cell.to_vdd(device.sd[0])
         cell.to_vdd(device.sd[-1])
 
-    # crossing, Y_N over to MLA on the lower run and Y over to MLB on the upper
-    for y_run, start, end in ((CROSS_Y_N, left.sd[5], load_right.sd[1]), (CROSS_Y, right.sd[1], load_left.sd[1])):
-        x1, x2 = start.center().x, end.center().x
-        cell.wire(METAL2, [(x1, y_run), (x2, y_run)], width=template.PIN_WIDTH)
-        cell.via(x1, y_run, along="x", upper_along="x")
-        cell.via(x2, y_run, along="x", upper_along="x")
-    cell.pin("Y_N", TRACKS["Y_N"], reach=CROSS_Y_N)
+    # outputs, Y straight down onto its strip, Y_N over the input pins' ends in Metal2
     x_y = cell.pin("Y", TRACKS["Y"])
-    cell.via(x_y, (bar_bottom + bar_top) / 2, along="x")
+    cell.via(x_y, drains["Y"].center().y, along="x")
+    run = template.PIN_TOP + METAL2_SPACE + template.PIN_WIDTH / 2
+    x_start = loads["Y_N"].sd[1].center().x
+    x_y_n = template.track_x(TRACKS["Y_N"])
+    cell.wire(METAL2, [(x_start, run), (x_y_n, run)], width=template.PIN_WIDTH)
+    cell.via(x_start, run, along="y", upper_along="x")
+    cell.pin("Y_N", TRACKS["Y_N"], reach=run)

@@ -1,8 +1,8 @@
 .SUBCKT mcml_buf A A_N Y Y_N VBN VBP VDD VSS
 *.PININFO A:I A_N:I Y:O Y_N:O VBN:I VBP:I VDD:B VSS:B
 MT tail VBN VSS VSS sg13_lv_nmos m=1 w=6u l=3u ng=2
-MA Y_N A tail VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=6
-MB Y A_N tail VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=6
+MA Y_N A tail VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=4
+MB Y A_N tail VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=4
 MLA Y_N VBP VDD VDD sg13_lv_pmos m=1 w=1.2u l=0.5u ng=2
 MLB Y VBP VDD VDD sg13_lv_pmos m=1 w=1.2u l=0.5u ng=2
 .ENDS
