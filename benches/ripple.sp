@@ -1,4 +1,4 @@
-ripple: supply current of mcml_buf through input transitions
+ripple: supply current of mcml_buf through input transitions, at a fan-out of {fanout}
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -8,19 +8,17 @@ xbias iref vbn vbp vdd 0 mcml_bias
 vicell pcell 0 {icell_mcml_buf}
 vitail ptail 0 {itail}
 
-* input pair at the nominal levels, toggling every 4 ns so that each transition completes
-vin in 0 pulse({vdd} '{vdd}-0.3' 2n 100p 100p 3.9n 8n)
-vin_n in_n 0 pulse('{vdd}-0.3' {vdd} 2n 100p 100p 3.9n 8n)
+* the cell under test is driven by an mcml_buf that drives nothing else; the inputs toggle every
+* 5 ns, long enough for the output to finish its swing at fan-out 8, ss and -40 C
+vin in 0 pulse({vdd} '{vdd}-0.3' 2n 100p 100p 4.9n 10n)
+vin_n in_n 0 pulse('{vdd}-0.3' {vdd} 2n 100p 100p 4.9n 10n)
 xdrv in in_n d d_n vbn vbp vdd 0 mcml_buf
 
 vdut vddut 0 {vdd}
 xdut d d_n y y_n vbn vbp vddut 0 mcml_buf
 
-* four mcml_buf inputs on each output
-xl1 y y_n l1 l1_n vbn vbp vdd 0 mcml_buf
-xl2 y y_n l2 l2_n vbn vbp vdd 0 mcml_buf
-xl3 y y_n l3 l3_n vbn vbp vdd 0 mcml_buf
-xl4 y y_n l4 l4_n vbn vbp vdd 0 mcml_buf
+* fanout mcml_buf inputs on each output, as one instance whose outputs drive nothing
+xload y y_n l l_n vbn vbp vdd 0 mcml_buf m={fanout}
 
 .control
 set num_threads=1
@@ -28,15 +26,16 @@ op
 let static_swing = v(y) - v(y_n)
 set static_value = $&static_swing
 
-tran 2p 42n 0 2p
+* the first period is left out; the next two are measured
+tran 2p 32n 0 2p
 let icell = v(pcell)
 let itail = v(ptail)
 let supply = -i(vdut)
-meas tran high max supply from=9.5n to=42n
-meas tran low min supply from=9.5n to=42n
-meas tran average avg supply from=9.5n to=42n
-meas tran output_high find v(y) at=17.9n
-meas tran output_low find v(y) at=13.9n
+meas tran high max supply from=11.5n to=32n
+meas tran low min supply from=11.5n to=32n
+meas tran average avg supply from=11.5n to=32n
+meas tran output_high find v(y) at=21.9n
+meas tran output_low find v(y) at=16.9n
 let ripple_mean_ua = average * 1e6
 * the peaks above and below I_cell are printed and judged on their own
 let ripple_pct = abs(high - icell[0]) / itail[0] * 100
@@ -55,5 +54,19 @@ else
   let transition_pct = toggled / abs($static_value) * 100
 end
 print transition_pct
+
+* delay from the crossing of d and d_n to the crossing of y and y_n, both edges, only where the
+* output switches, so that a stuck gate still has its ripple judged
+if transition_pct gt 50
+  let input_difference = v(d) - v(d_n)
+  let output_difference = v(y) - v(y_n)
+  meas tran input_rise when input_difference=0 rise=2
+  meas tran output_rise when output_difference=0 rise=2
+  meas tran input_fall when input_difference=0 fall=2
+  meas tran output_fall when output_difference=0 fall=2
+  let delay_rise_ps = (output_rise - input_rise) * 1e12
+  let delay_fall_ps = (output_fall - input_fall) * 1e12
+  print delay_rise_ps delay_fall_ps
+end
 .endc
 .end

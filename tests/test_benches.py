@@ -15,14 +15,16 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 def run(bench, tmp_path, **params):
     """The bench's deck around the stand-in cells, with the corner's parameters; returns what it printed."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    values = {"vdd": 1.2, "itail": 20e-6, "icell_mcml_buf": 20e-6, "done": 1, "bump": 0, "dip": 0,
+    values = {"vdd": 1.2, "itail": 20e-6, "icell_mcml_buf": 20e-6, "done": 1, "bump": 0, "dip": 0, "fanout": 4,
+              "rise_r": 1e3, "fall_r": 1e3, "input_c": 1e-15, "load_gain": 0,
               "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2}
     values.update(params)
+    values = {key: value for key, value in values.items() if value is not None}
     deck = [lines[0], ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), STUBS.read_text()]
     deck += lines[1:]
     path = tmp_path / f"{bench}.sp"
     path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
     return result.stdout + result.stderr
 
 
@@ -36,6 +38,41 @@ def test_ripple_is_the_peak_over_one_tail_in_both_orders(tmp_path):
     assert max(up) == pytest.approx(15.0, rel=0.01)
     assert max(down) == pytest.approx(15.0, rel=0.01)
     assert sorted(up) == pytest.approx(sorted(down), rel=0.01)
+
+
+@pytest.mark.parametrize("fanout", [1, 4, 8])
+@pytest.mark.parametrize("load_gain", [1, -1])
+def test_ripple_follows_the_fan_out_above_and_below(tmp_path, fanout, load_gain):
+    # each load input of 0.1 fF takes 0.1 fF x 0.3 V / 50 ps on each wire at an edge, 6 % of the tail
+    # for the pair, and the stand-in adds it to its supply current or takes it away
+    ripple = figures(run("ripple", tmp_path, fanout=fanout, load_gain=load_gain, input_c=0.1e-15), "ripple_pct")
+    assert len(ripple) == 2
+    above, below = ripple
+    worst, other = (above, below) if load_gain > 0 else (below, above)
+    assert worst == pytest.approx(6.0 * fanout, rel=0.05)
+    assert other < 0.01
+
+
+def test_a_run_without_a_fan_out_fails(tmp_path):
+    text = run("ripple", tmp_path, fanout=None)
+    assert "fanout" in text
+    assert figures(text, "ripple_pct") == []
+    assert figures(text, "transition_pct") == []
+
+
+def test_delay_is_taken_at_the_crossings_of_each_edge(tmp_path):
+    # a single pole behind a switch crosses half way after ln 2 time constants of 50 fF
+    text = run("ripple", tmp_path, rise_r=1e3, fall_r=2e3)
+    assert figures(text, "delay_rise_ps") == [pytest.approx(1e3 * 50e-3 * math.log(2), rel=0.03)]
+    assert figures(text, "delay_fall_ps") == [pytest.approx(2e3 * 50e-3 * math.log(2), rel=0.03)]
+
+
+def test_a_gate_that_does_not_switch_has_its_ripple_judged_without_a_delay(tmp_path):
+    text = run("ripple", tmp_path, done=0)
+    assert figures(text, "transition_pct") == [0]
+    assert len(figures(text, "ripple_pct")) == 2
+    assert figures(text, "delay_rise_ps") == []
+    assert figures(text, "delay_fall_ps") == []
 
 
 @pytest.mark.parametrize("done", [0.89, 0.91])

@@ -1,15 +1,22 @@
 * stand-in cells for the benches' own tests, made of ideal elements
-* mcml_buf: an RC-limited differential output, its swing cut to done after 1 ns, and a supply current
-* of 20 uA that bumps on rising and dips on falling transitions
+* mcml_buf: an RC-limited differential output whose time constant is rise_r or fall_r times 50 fF,
+* its swing cut to done after 1 ns, an input capacitance of input_c on each wire, and a supply
+* current of 20 uA that bumps on rising and dips on falling transitions and carries load_gain times
+* the current that the outputs drive into their loads
 .subckt mcml_buf a a_n y y_n vbn vbp vdd vss
+cin a vss {input_c}
+cin_n a_n vss {input_c}
 bstate s vss v = v(a) > v(a_n) ? 1 : 0
-rstate s sf 1k
+bcharge sf vss i = (v(sf) - v(s)) / (v(s) > v(sf) ? rise_r : fall_r)
 cstate sf vss 50f
 bdone k vss v = time > 1n ? done : 1
 bswing w vss v = 0.3 * (1 + 0.38 - v(vbp)) * v(k)
-by y vss v = v(vdd) - v(w) * (1 - v(sf))
-byn y_n vss v = v(vdd) - v(w) * v(sf)
+by yi vss v = v(vdd) - v(w) * (1 - v(sf))
+byn yi_n vss v = v(vdd) - v(w) * v(sf)
+ry yi y 100
+ry_n yi_n y_n 100
 bsupply vdd vss i = 20u + 4 * v(sf) * (1 - v(sf)) * (bump * v(s) - dip * (1 - v(s)))
++ + load_gain * (abs(v(yi) - v(y)) + abs(v(yi_n) - v(y_n))) / 100
 .ends
 
 * mcml_bias: VBN and VBP follow VDD and the IREF node through single time constants
