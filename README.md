@@ -29,6 +29,7 @@ Python 3.10 or later with the package's own dependencies:
 | `make` | builds every view from source: the layouts in build/gds and the LEF abstracts in build/lef |
 | `make test` | rebuilds every view, runs pytest, then `signoff run signoff/mcml.toml` whole, and prints signoff/pending |
 | `make lef-update` | copies the rebuilt LEF abstracts into lef/ for a commit |
+| `python3 study/ripple_terms.py` | the ripple study, outside CI: the ripple bench with one element at a time made ideal |
 
 `make test` fails when signoff fails. Set `PYTHON` to the virtual environment's interpreter where `python3` is not it. Each phase prints its wall time and the core-minutes it used.
 
