@@ -165,7 +165,7 @@ These were found while the first two cells were designed and drawn. Each figure 
      - fix
      - test or run that covers it
    * - D1
-     - mcml_buf's supply current rises by 16 to 25 % of I_tail at each output crossing, against 10 % (`signoff run signoff/mcml.toml` on commit 52ac5fa, extracted cell). The triode loads' I-V is concave, so at the crossing both loads together carry more than the tail, and the output common mode rises by about 50 mV. The charge for that rise comes through the cell's own VDD, because the output's capacitance is mostly the next gates' inputs. The tail node falls by 40 to 100 mV at the input crossing, which gives a smaller dip.
+     - mcml_buf's supply current rises by 16 to 25 % of I_tail at each output crossing, against 10 % (`signoff run signoff/mcml.toml` on commit 52ac5fa, extracted cell), and by 9 to 25 % over fan-outs of 1, 4 and 8 on the redrawn cell (commit e3136e3). The first reading took the triode loads' concave I-V as the cause. Taken apart term by term on the redrawn cell (table below), the largest term at fan-out 4 and 8 is the charge that the driven gates' tail nodes draw through the cell's outputs when those outputs cross: holding them removes 16 and 20 points at tt and 25 C, 10 and 13 at ss and 125 C. The cell's own loads come second: linear resistors in their place lower the peak above I_cell by 14 to 16 points at tt but open a dip below it of 7 to 19 %. At fan-out 1 no single term dominates.
      - high
      - Open. Sizing the loads and pair, a smaller swing, and PMOS diodes beside the loads did not reach 10 % (schematic). Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. The best candidate so far, a pair of half the width with MOS gate capacitors to VDD on Y and Y_N (1.5 um by 1.5 um) and on the tail node (1 um by 1 um), reached 5.4 to 6.2 % at -40 and 25 C but 10.2 % at tt and 14.6 % at ss at 125 C, where the dip at the input crossing dominates, and it was 30 to 55 % slower to 90 % of the swing. A fix changes the gate or the plan. The capacitor candidate was proposed as C6 and not built after its review (W1 to W6 below).
      - Row ripple for mcml_buf, open in signoff/pending with the fault tail_gate_on_vdd, which cannot be judged while ripple fails.
@@ -177,13 +177,18 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D3
      - The ripple bench only asked the output to move by 0.1 V, so a cell slowed until it never finished its swing (as the capacitor variants of D1 were) would have passed ripple.
      - medium
-     - The bench toggles every 4 ns and prints the share of the static swing that each half period ends with, and the row ripple_transitions holds it at 90 % or more. A gate that does not switch at all counts as 0 %, and its ripple is still printed and judged.
+     - The bench toggles every 5 ns at fan-outs of 1, 4 and 8 and prints the share of the static swing that each half period ends with, and the row ripple_transitions holds it at 90 % or more (91.8 % at worst, ss, fan-out 8, -40 C, commit e3136e3). A gate that does not switch at all counts as 0 %, and its ripple is still printed and judged.
      - Row ripple_transitions, and the bench's test on stand-in cells at 89 and 91 % of the swing.
    * - D4
      - At -40 C the VBP loop of mcml_bias broke into a growing oscillation of about 7.5 ns period once the gates in the ripple bench switched. VBP moved by up to 60 mV, the low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss. The bias bench, whose gates do not switch, did not show it.
      - high
      - MCB, an NMOS gate capacitor of 24 um2 between VBP and VDD in mcml_bias, which makes VBP the OTA's dominant pole. With it the output ends each half period at its static swing at every corner and temperature, and a PMOS capacitor of the same area held VBP to 2 mV peak to peak at ss and -40 C (schematic).
      - The swing check of the ripple bench at tt and ss, -40 C.
+   * - D5
+     - The extracted mcml_buf took 308 ps at fan-out 4 against 155 ps on its schematic (tt, 25 C), and 329 against 161 ps at ss and 125 C, on the ripple bench of commit e3136e3 with the layout of commit 1a357a9. In `signoff extract` of that layout each driven input carried about 1.9 fF of wire, 0.66 fF of it to A_N, and the parallel Metal2 runs where Y and Y_N crossed coupled them by 1.34 fF. The redrawn cell (four-finger pairs under their own loads, no crossing) takes 283 and 300 ps, 1.83 and 1.86 times its schematic. The two Metal2 pin pairs alone, adjacent over the whole pin span as the template places them, take 0.56 fF between the pins of a pair and 0.13 fF from each pin to ground by the kit's extraction rules. With only these in the netlist the cell takes 221 ps at tt and 233 ps at ss, 1.42 and 1.45 times, so no layout within the template reaches the target of 1.3 times. The rest lies mostly in the devices' own contact columns next to the gate and source, and in the gate bars.
+     - medium
+     - The redrawn layout. The template is left as it is, because a change to the pin pitch or span is a change to the plan, which needs its own review.
+     - The ripple bench prints both delays at every point; the delay hand check after each sign-off run; the pins-only variant of the ripple study. Open in signoff/pending.
 
 Review of the replica departure
 -------------------------------
@@ -264,3 +269,143 @@ A change C6 was proposed for D1: three MOS capacitors in every gate (a PMOS of 0
      - low
      - State the area, or choose a shape that fits.
      - Open.
+
+Ripple taken apart
+------------------
+
+`python3 study/ripple_terms.py --jobs 8` runs the ripple bench on the extracted netlists with one element at a time replaced by an ideal one, outside CI, and writes its full table to build/study/ripple_terms.md. The figures below come from it on the netlists of commit e3136e3 (48 runs, 12.3 core-minutes). The variants are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 60
+
+   * - variant
+     - what is replaced
+   * - loads
+     - the PMOS loads of every mcml_buf in the bench by linear resistors of the same swing (15.1 kohm at tt, 16.1 kohm at ss)
+   * - own loads
+     - the same in the cell under test alone
+   * - driven tails
+     - the tail node of the fan-out gates, held by 10 pF
+   * - own tail
+     - the tail node of the cell under test, held by 10 pF
+   * - driver
+     - the driving mcml_buf, by linear ramps with its levels and its 10 to 90 % edge time (440 to 490 ps)
+   * - both tails
+     - driven tails and own tail together
+   * - pins only
+     - every wire capacitor of mcml_buf but those of its four Metal2 pins
+
+Each cell gives the larger peak of the cell's VDD current away from I_cell, in % of I_tail, with a for above and b for below, and its change against the bench as it stands. The terms do not add up, because each replacement also moves the edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - tt 25 C, fan-out 1
+     - tt 25 C, fan-out 4
+     - tt 25 C, fan-out 8
+     - ss 125 C, fan-out 1
+     - ss 125 C, fan-out 4
+     - ss 125 C, fan-out 8
+   * - as it stands
+     - 12.5 a
+     - 20.9 a
+     - 22.7 a
+     - 10.9 b
+     - 15.9 a
+     - 17.9 a
+   * - loads
+     - 21.3 b (+8.8)
+     - 14.6 a (-6.2)
+     - 15.0 a (-7.8)
+     - 22.5 b (+11.6)
+     - 13.9 b (-1.9)
+     - 11.9 a (-6.0)
+   * - own loads
+     - 18.9 b (+6.5)
+     - 10.8 b (-10.0)
+     - 7.2 a (-15.6)
+     - 20.2 b (+9.2)
+     - 12.5 b (-3.4)
+     - 8.5 b (-9.3)
+   * - driven tails
+     - 7.7 b (-4.7)
+     - 4.9 a (-16.0)
+     - 2.5 b (-20.3)
+     - 9.9 b (-1.0)
+     - 5.9 b (-10.0)
+     - 4.6 b (-13.2)
+   * - own tail
+     - 26.7 b (+14.3)
+     - 15.2 b (-5.6)
+     - 11.3 a (-11.5)
+     - 28.9 b (+18.0)
+     - 17.7 b (+1.8)
+     - 12.6 b (-5.3)
+   * - driver
+     - 7.4 a (-5.0)
+     - 17.1 a (-3.8)
+     - 22.8 a (0.0)
+     - 8.1 b (-2.8)
+     - 14.7 a (-1.2)
+     - 19.3 a (+1.5)
+   * - both tails
+     - 26.2 b (+13.7)
+     - 12.7 b (-8.2)
+     - 7.4 b (-15.4)
+     - 28.5 b (+17.6)
+     - 16.3 b (+0.4)
+     - 10.8 b (-7.0)
+   * - pins only
+     - 11.6 a (-0.9)
+     - 20.4 a (-0.4)
+     - 23.5 a (+0.8)
+     - 10.8 b (-0.1)
+     - 15.4 a (-0.5)
+     - 18.4 a (+0.5)
+
+The driven gates' tail nodes are the main term wherever the ripple is worst. A held tail in the cell under test is no cure on its own: at fan-out 1 it opens a dip below I_cell of 27 to 29 %, which comes about 55 ps after the input crossing, because the pair then carries less than the tail current while its inputs cross. That is the cost which finding G8 names for the held-tail style. The cell's own wire capacitance does not matter for the ripple (pins only), so the faster layout neither helps nor hurts it. The loads' non-linearity is a larger term than the 0 to 3 points of the schematic study (G1): on the extraction, resistors in the cell under test alone move the larger peak by -16 to +9 points.
+
+Review after the first cells
+----------------------------
+
+The plan's review of the first two cells (G1 to G10) is repeated here with what now covers each finding. Findings whose fix belongs to a later piece of work stay open and have a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - finding
+     - state
+   * - G1
+     - mcml_buf misses 10 % ripple at every point, and the loads were wrongly taken as the main term.
+     - Open. The term table above names the driven gates' tail nodes as the main term and corrects D1. The gate style that removes it is not chosen yet, so ripple stays in signoff/pending.
+   * - G2
+     - The ripple bench ran at fan-out 4 only, and 4 ns half periods did not finish the swing at fan-out 8.
+     - Covered. The rows ripple, ripple_transitions and ripple_stretch run at fan-outs of 1, 4 and 8, tt and ss, -40, 25 and 125 C, with 5 ns half periods (91.8 % of the swing at worst). Liberty's max_capacitance comes with the timing views.
+   * - G3
+     - A cell's ripple depends on its driver.
+     - Covered for mcml_buf: the bench drives the cell from an mcml_buf that drives nothing else. The converters' rows come with the converters.
+   * - G4
+     - The extracted mcml_buf was twice as slow as its schematic.
+     - Partly covered. The redrawn cell is 8 % faster, and the rest is traced to the template's pin pairs (D5). The datasheet's delay columns come with the timing views.
+   * - G5
+     - Balance and resting current miss under mismatch, and the swing bench voids a mismatch sample.
+     - Open, in signoff/pending.
+   * - G6
+     - IREF has no stated range, and start-up was shown only with an ideal IREF.
+     - Open, in signoff/pending.
+   * - G7
+     - The bench tests are skipped where ngspice is missing.
+     - Open. The new bench tests follow the existing skip, which is still to be removed.
+   * - G8
+     - The held-tail candidate fails on the extracted cell.
+     - Open with the gate style. The own-tail row of the term table shows the dip on the redrawn cell.
+   * - G9
+     - Series-gated two-level cells miss ripple by 2 to 4 times.
+     - Open with the gate style; the two-level cells stand in signoff/pending.
+   * - G10
+     - An in-cell supply filter takes its drop from the stack, and every filter must drop the same voltage.
+     - Open with the gate style.

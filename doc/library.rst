@@ -86,7 +86,7 @@ Each cell's layout source, cells/NAME/layout.py, lists its devices with their si
    make views        # build/gds/*.gds and build/lef/*.lef
    make lef-update   # copies the rebuilt abstracts into lef/
 
-`python3 -m snic.layout --abutment mcml_buf mcml_bias` lays the drawn cells into build/gds/abutment.gds: every ordered pair side by side in all four mirror settings, and every pair stacked across a shared VSS rail and a shared VDD rail, mirrored or not, at offsets of 0, 1 and 3 sites (104 placements). The kit's run_drc.py with its main and extra rules found no marker in it for commit b798948. The array has no schematic yet, so signoff does not judge it, and the library cell mcml_abut is still to be built.
+`python3 -m snic.layout --abutment mcml_buf mcml_bias` lays the drawn cells into build/gds/abutment.gds: every ordered pair side by side in all four mirror settings, and every pair stacked across a shared VSS rail and a shared VDD rail, mirrored or not, at offsets of 0, 1 and 3 sites (104 placements). The kit's run_drc.py with its main and extra rules (density left out) found no marker in it for commit 3de796e. The array has no schematic yet, so signoff does not judge it, and the library cell mcml_abut is still to be built.
 
 Cells
 -----
@@ -135,7 +135,7 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
      - role
    * - MNP
      - sg13_lv_nmos
-     - 0.9 / 0.13, 3
+     - 0.9 / 0.13, 2
      - half pair device, gate at VDD
    * - MNT
      - sg13_lv_nmos
@@ -151,7 +151,7 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
      - capacitor on IREF
    * - MRL, MRP, MRT
      - as mcml_buf's MLA, MA, MT
-     - 1.2 / 0.5, 2; 1.8 / 0.13, 6; 6 / 3, 2
+     - 1.2 / 0.5, 2; 1.8 / 0.13, 4; 6 / 3, 2
      - replica half-gate
    * - MS1, MS2
      - sg13_lv_pmos
@@ -192,7 +192,7 @@ mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
      - differential input
    * - Y, Y_N
      - output
-     - Metal2, tracks 13 and 12
+     - Metal2, tracks 12 and 13
      - differential output
    * - VBN, VBP
      - input
@@ -216,19 +216,21 @@ mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
      - tail, 20 uA from VBN
    * - MA, MB
      - sg13_lv_nmos
-     - 1.8 / 0.13, 6
+     - 1.8 / 0.13, 4
      - differential pair
    * - MLA, MLB
      - sg13_lv_pmos
      - 1.2 / 0.5, 2
      - triode loads on VBP
 
-The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads stay in triode at ss and -40 C, which keeps VBP above 0.19 V where the OTA can reach it. The two halves of the pair and the loads are drawn as mirror images, and the outputs cross over in Metal2 above the pin span so that Y and Y_N carry the same metal.
+The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads stay in triode at ss and -40 C, which keeps VBP above 0.19 V where the OTA can reach it.
+
+The layout is drawn for speed, because the wiring on the outputs and on the driven inputs sets most of the delay. The pair devices have four fingers of 0.45 um, the tallest that fits between the tail's poly and the NWell, so each gate bar is short. The sources face the middle and meet the tail's drain column through one strip under the pairs. Each load sits directly above its own pair, and a short Metal1 strip over the pair's gate bar joins its two drain columns to the load. The inputs take the two middle tracks, with the gate contacts under the pins. Y lands on its strip from track 12. Y_N reaches track 13 through one Metal2 run above the input pins' ends, so Y_N carries about 0.3 fF more wire than Y and the two outputs no longer run side by side. The rest of the coupling between Y and Y_N is that of the two pins, which the template places on adjacent tracks.
 
 Figures
 -------
 
-The figures below come from `signoff run signoff/mcml.toml` on commit 52ac5fa (last line SIGNOFF OPEN), and the swing at the end of each half period from the same command on commit e3e54f9, on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin.
+The figures below come from `signoff run signoff/mcml.toml` on commit e3136e3 (last line SIGNOFF OPEN), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin. Rows without a temperature sweep run at 25 C at tt and 125 C at ss only, and the table says so.
 
 .. list-table:: mcml_buf
    :header-rows: 1
@@ -242,90 +244,181 @@ The figures below come from `signoff run signoff/mcml.toml` on commit 52ac5fa (l
      - ss 125 C
    * - swing (V)
      - 0.318
-     - 0.306
-     - 0.286
-     - 0.346
-     - 0.337
-     - 0.322
+     - 0.305
+     - 0.284
+     - 0.344
+     - 0.335
+     - 0.319
    * - V_sw,min (V)
-     - 0.184
-     - 0.203
-     - 0.240
-     - 0.172
-     - 0.192
-     - 0.230
+     - 0.187
+     - 0.206
+     - 0.242
+     - 0.176
+     - 0.195
+     - 0.232
    * - V_sw,max (V)
      - 0.521
      - 0.480
      - 0.406
-     - 0.572
-     - 0.534
-     - 0.464
+     - 0.568
+     - 0.530
+     - 0.460
    * - swing margin (V)
-     - 0.134
-     - 0.103
-     - 0.046
-     - 0.174
-     - 0.145
-     - 0.092
+     - 0.130
+     - 0.099
+     - 0.042
+     - 0.168
+     - 0.140
+     - 0.087
    * - swing headroom (V)
      - 0.203
      - 0.174
-     - 0.120
-     - 0.226
-     - 0.197
-     - 0.142
+     - 0.122
+     - 0.224
+     - 0.195
+     - 0.141
    * - tail current (uA)
      - 20.17
-     - 20.19
-     - 20.24
+     - 20.20
+     - 20.25
      - 19.60
      - 19.62
      - 19.67
    * - resting current less I_cell (% of I_tail)
-     - 0.83
-     - 0.96
-     - 1.22
+     - 0.84
+     - 0.98
+     - 1.25
      - 2.00
-     - 1.91
-     - 1.67
+     - 1.90
+     - 1.64
    * - balance (%)
+     - not run
      - below 0.001
-     - below 0.001
-     - below 0.001
-     - below 0.001
-     - below 0.001
+     - not run
+     - not run
+     - not run
      - below 0.001
    * - tail VDS over VDSAT (V)
-     - 0.337
-     - 0.323
-     - 0.294
-     - 0.172
-     - 0.155
-     - 0.122
-   * - ripple above I_cell (% of I_tail)
-     - 24.9
-     - 21.6
-     - 16.4
-     - 24.2
-     - 21.4
-     - 16.8
-   * - ripple below I_cell (% of I_tail)
-     - 6.7
-     - 5.4
-     - 3.8
-     - 10.2
-     - 9.0
-     - 7.2
-   * - swing at the end of each half period (% of static)
-     - 96.0
-     - 98.3
-     - 99.6
-     - 93.1
-     - 96.2
-     - 98.8
+     - not run
+     - not run
+     - not run
+     - 0.177
+     - 0.160
+     - 0.128
 
-The ripple limit of 10 % is not met. The peak above I_cell comes at each output crossing, where the triode loads together carry more than the tail. The causes and the fixes tried are in the design review (D1). I_cell is 20 uA for mcml_buf.
+The ripple bench drives the cell from an mcml_buf that drives nothing else and loads each output with 1, 4 or 8 mcml_buf inputs, as one instance with a multiplier. The inputs toggle every 5 ns, and the first period is left out. Ripple is the peak of the cell's own VDD current above and below I_cell (20 uA), over I_tail, and both peaks are judged.
+
+.. list-table:: mcml_buf ripple (% of I_tail)
+   :header-rows: 1
+
+   * - figure
+     - tt -40 C
+     - tt 25 C
+     - tt 125 C
+     - ss -40 C
+     - ss 25 C
+     - ss 125 C
+   * - fan-out 1, above I_cell
+     - 15.3
+     - 12.4
+     - 9.3
+     - 14.9
+     - 11.8
+     - 8.6
+   * - fan-out 1, below I_cell
+     - 10.6
+     - 9.1
+     - 6.7
+     - 14.7
+     - 13.2
+     - 10.9
+   * - fan-out 4, above I_cell
+     - 24.5
+     - 20.9
+     - 15.5
+     - 24.1
+     - 21.0
+     - 15.9
+   * - fan-out 4, below I_cell
+     - 6.5
+     - 5.3
+     - 3.8
+     - 9.9
+     - 8.7
+     - 7.1
+   * - fan-out 8, above I_cell
+     - 25.2
+     - 22.7
+     - 17.6
+     - 23.9
+     - 22.0
+     - 17.9
+   * - fan-out 8, below I_cell
+     - 4.9
+     - 3.8
+     - 2.4
+     - 8.1
+     - 7.2
+     - 5.6
+   * - swing at the end of each half period, fan-out 8 (% of static)
+     - 94.7
+     - 97.4
+     - 99.3
+     - 91.8
+     - 94.8
+     - 98.1
+
+The ripple limit of 10 % is met only at fan-out 1, tt and 125 C. The design review takes the ripple apart term by term (D1). The swing at the end of each half period is 98.9 % or more at fan-out 1 and 4.
+
+The delay runs from the crossing of the driver's outputs to the crossing of the cell's outputs. The table gives the slower of the two edges, which differ by 18 ps at most. The schematic runs are `signoff sim signoff/mcml.toml ripple --schematic --at fanout=4` on the same commit, and the previous layout's are the same bench on the layout of commit 1a357a9.
+
+.. list-table:: mcml_buf delay (ps)
+   :header-rows: 1
+
+   * - figure
+     - tt -40 C
+     - tt 25 C
+     - tt 125 C
+     - ss -40 C
+     - ss 25 C
+     - ss 125 C
+   * - fan-out 1, extracted
+     - 128
+     - 129
+     - 132
+     - 132
+     - 134
+     - 139
+   * - fan-out 4, extracted
+     - 289
+     - 284
+     - 278
+     - 304
+     - 302
+     - 300
+   * - fan-out 4, schematic
+     - 159
+     - 155
+     - 153
+     - 164
+     - 162
+     - 161
+   * - fan-out 4, previous layout, extracted
+     - 310
+     - 308
+     - 305
+     - 324
+     - 327
+     - 329
+   * - fan-out 8, extracted
+     - 506
+     - 498
+     - 482
+     - 534
+     - 532
+     - 526
+
+The extracted cell is 1.83 times slower than its schematic at tt and 1.86 times at ss, against a target of 1.3. The Metal2 pins alone, two adjacent pairs over the whole pin span as the template places them, make 221 ps at tt and 233 ps at ss (design review D5).
 
 .. list-table:: mcml_bias
    :header-rows: 1
@@ -338,19 +431,19 @@ The ripple limit of 10 % is not met. The peak above I_cell comes at each output 
      - 0.502
    * - VBP (V)
      - 0.381
-     - 0.192
+     - 0.191
    * - swing reference (V)
-     - 0.310
-     - 0.314
+     - 0.309
+     - 0.312
    * - settling after power-up (ns)
-     - 204
-     - 527
+     - 221
+     - 531
    * - settling after a 10 % step of IREF (ns)
      - 199
-     - 367
+     - 365
    * - settling after a 5 % step of VDD (ns)
-     - 11
-     - 64
+     - 10
+     - 56
 
 Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. A signal that never leaves its band counts as settled at once. The limit is 1000 ns. Schematic runs of the bias bench over tt and ss at -40, 25 and 125 C put the swing reference between 0.29 and 0.34 V.
 
@@ -366,8 +459,12 @@ Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV 
      - 8.64 x 7.56
      - 65.3
    * - mcml_bias
-     - 98
-     - 47.04 x 7.56
-     - 355.6
+     - 95
+     - 45.60 x 7.56
+     - 344.7
 
-The V_sw,min hand check after the same run compares the swept 0.203 V at tt and 25 C with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.134 V, so the square law puts the 98 % point at 1.2 x 0.134 = 0.161 V, a ratio of 1.26. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
+signoff's area figure takes the outer halves of the rails as well (69.1 and 364.8 um2).
+
+Two hand checks run after each sign-off run. The V_sw,min check compares the swept 0.206 V at tt and 25 C with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.138 V, so the square law puts the 98 % point at 1.2 x 0.138 = 0.166 V, a ratio of 1.24. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
+
+The delay check (`python3 -m snic.delaycheck`) takes the ripple run at tt, 25 C and fan-out 4 and compares its slower edge with 0.69 x (V_sw / I_tail) x C_load. C_load is read from the netlist that the run simulated: the wire capacitance on Y, with the coupling to Y_N counted twice, and for each load the wire capacitance on A, with the coupling to A_N counted twice, plus the gate oxide capacitance of one pair device (2.24 nm of oxide over 1.8 um by 0.13 um). On commit e3136e3 that is 0.69 x 0.305 V / 20 uA x 25.45 fF = 268.8 ps against 283.4 ps simulated, a ratio of 1.05. The check fails outside 1 / 1.3 to 1.3. It leaves out the cell's own drain capacitance, so it holds at fan-out 4 and 8 and reads 1.5 at fan-out 1.
