@@ -1,7 +1,6 @@
 from snic import template
-from snic.layout import BAR_GAP, PAD_METAL1, PAD_UPPER, VIA_HALF, box
-from snic.template import (ACTIV_SPACE, GATPOLY_SPACE, METAL1, METAL1_SPACE, METAL2, METAL2_SPACE, NWELL_BOTTOM,
-                           VBN_Y, VBP_Y)
+from snic.layout import BAR_GAP, PAD_METAL1, box
+from snic.template import ACTIV_SPACE, GATPOLY_SPACE, METAL1, METAL1_SPACE, METAL2, METAL2_SPACE, NWELL_BOTTOM, VBN_Y
 
 SITES = 18
 
@@ -19,6 +18,8 @@ TRACKS = {"A": 8, "A_N": 9, "Y": 12, "Y_N": 13}
 
 STRIP = 0.26
 DRAIN_STRIP = 2 * PAD_METAL1[1]
+
+# Metal1 under each input contact, large enough for the area rule
 GATE_PAD = (0.22, 0.41)
 GATE_BAR = 0.20
 NWELL_NACTIV_SPACE = 0.31
