@@ -28,6 +28,7 @@ pytest:
 signoff:
 	signoff run signoff/mcml.toml; status=$$?; \
 	$(PYTHON) -m snic.handcheck build/signoff/mcml/spec/dc_switch/tt_temp_25/run.log || status=1; \
+	$(PYTHON) -m snic.filtercheck build/signoff/mcml/spec/swing/tt_temp_25/run.log || status=1; \
 	$(PYTHON) -m snic.delaycheck build/signoff/mcml/spec/ripple/tt_fanout_4_temp_25 || status=1; \
 	echo; echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status

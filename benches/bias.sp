@@ -13,7 +13,7 @@ xdut vdd 0 y y_n vbn vbp vdd 0 mcml_buf
 set num_threads=1
 tran 0.5n 6u 0 0.5n
 let swing = v(y) - v(y_n)
-let swing_ref = v(vdd) - v(xbias.ref)
+let swing_ref = v(xbias.vddf) - v(xbias.ref)
 
 * settled values just before each event
 meas tran vbn_1 find v(vbn) at=1.99u

@@ -19,7 +19,8 @@ vin in 0 {vdd}
 vin_n in_n 0 0
 xdrv in in_n d d_n vbn vbp vdd 0 mcml_buf
 
-vdut vddut 0 {vdd}
+* a 10 mV step on the cell's own VDD after both states, for the filter's time constant
+vdut vddut 0 pwl(0 {vdd} 1n {vdd} 1.001n '{vdd}+0.01')
 vssdut ssdut 0 0
 xdut d d_n y y_n vbn vbp vddut ssdut mcml_buf
 
@@ -75,6 +76,10 @@ print tail_current_ua
 let tail_current_ua = tail * 1e6
 print tail_current_ua
 
+* inner supply: drop at rest, and the time to 63 % of its step
+let filter_drop = v(vddut) - v(xdut.vddf)
+let filter_supply_ua = supply * 1e6
+print filter_drop filter_supply_ua
 let copies_off = (abs($copy1 - 1) gt 0.02) + (abs(copy - 1) gt 0.02)
 if copies_off gt 0
   echo "error: tail probe copy is off by more than 2 % of the tail current, sizes differ from mcml_buf"
@@ -84,5 +89,13 @@ else
   let stack_headroom = headroom
   print stack_headroom
 end
+
+tran 5p 40n 0 5p
+meas tran inner_start find v(xdut.vddf) at=0.9n
+meas tran inner_end find v(xdut.vddf) at=40n
+let inner_mark = inner_start + 0.632 * (inner_end - inner_start)
+meas tran inner_crossing when v(xdut.vddf)=$&inner_mark rise=1
+let filter_tau_ns = (inner_crossing - 1.0005e-9) * 1e9
+print filter_tau_ns
 .endc
 .end

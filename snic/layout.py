@@ -372,7 +372,8 @@ def terminals_of(cell):
         if style == "none":
             x = device.activ.right + CONTACT_OFFSET
             cell.gate_bar(device, "top", right=x)
-            metal = cell.gate_contact(x, cell.bar_contact_y(device, "top"), along="y")
+            # a PMOS pad lies flat to keep clear of the ntap straps above it
+            metal = cell.gate_contact(x, cell.bar_contact_y(device, "top"), along="y" if zone == "n" else "x")
             found.append(Terminal(gate, zone, x, STRIPE, metal, name))
         else:
             found += [Terminal(gate, zone, pad.center().x, STRIPE, pad, name) for pad in device.gates]
@@ -404,9 +405,7 @@ def route_rows(cell, nmos, pmos, pin=None, pin_track=1):
     # rails and bias tracks
     tracked = {"n": {}, "p": {}}
     for one in terminals:
-        if one.net == "VSS":
-            if one.zone != "n":
-                raise LayoutError(f"{one.device} puts a PMOS terminal on VSS, which this router does not reach")
+        if one.net == "VSS" and one.zone == "n":
             cell.rect(METAL1, one.stripe(template.VSS_Y, one.shape.top))
         elif one.net == "VDD" and one.zone == "p":
             cell.bridge_to_vdd(one.stripe(one.shape.bottom, one.shape.top))
@@ -423,6 +422,14 @@ def route_rows(cell, nmos, pmos, pin=None, pin_track=1):
             tracked[one.zone].setdefault(one.net, []).append(one)
     if "VDD" in tracked["n"]:
         tracked["p"]["VDD"] = [one for one in terminals if one.net == "VDD" and one.zone == "p"]
+
+    # a PMOS gate on VSS reaches down through the nearest NMOS column on VSS
+    if "VSS" in tracked["p"]:
+        grounded = [one for one in terminals if one.net == "VSS" and one.zone == "n"]
+        if not grounded:
+            raise LayoutError("a PMOS terminal is on VSS, but no NMOS column on VSS is there to reach it")
+        target = sum(one.x for one in tracked["p"]["VSS"]) / len(tracked["p"]["VSS"])
+        tracked["n"]["VSS"] = [min(grounded, key=lambda one: (abs(one.x - target), one.x))]
 
     # risers between the rows, and one into the VBP track
     cross = sorted(net for net in tracked["n"] if net in tracked["p"] or net == "VBP")

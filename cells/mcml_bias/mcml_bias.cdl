@@ -1,13 +1,15 @@
 .SUBCKT mcml_bias IREF VBN VBP VDD VSS
 *.PININFO IREF:I VBN:O VBP:O VDD:B VSS:B
-MNP IREF VDD NT VSS sg13_lv_nmos m=1 w=0.9u l=130n ng=2
+MNP IREF VDDF NT VSS sg13_lv_nmos m=1 w=0.9u l=130n ng=2
 MNT NT IREF VSS VSS sg13_lv_nmos m=1 w=3.05u l=3u ng=1
 MNC VSS IREF VSS VSS sg13_lv_nmos m=1 w=4u l=4u ng=1
 MNR IREF VDD VBN VSS sg13_lv_nmos m=1 w=2u l=0.5u ng=1
-MRL LOW VBP VDD VDD sg13_lv_pmos m=1 w=1.2u l=0.5u ng=2
-MRP LOW VDD TR VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=4
+MRF VDDF VSS VDD VDD sg13_lv_pmos m=1 w=1u l=130n ng=1
+MRC VSS VDDF VSS VSS sg13_lv_nmos m=1 w=24u l=3u ng=6
+MRL LOW VBP VDDF VDD sg13_lv_pmos m=1 w=1.2u l=0.5u ng=2
+MRP LOW VDDF TR VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=4
 MRT TR VBN VSS VSS sg13_lv_nmos m=1 w=6u l=3u ng=2
-MS1 REF REF VDD VDD sg13_lv_pmos m=1 w=1u l=0.5u ng=1
+MS1 REF REF VDDF VDD sg13_lv_pmos m=1 w=1u l=0.5u ng=1
 MS2 TR TR REF VDD sg13_lv_pmos m=1 w=2u l=0.5u ng=2
 MO1 A1 REF OT VSS sg13_lv_nmos m=1 w=2u l=0.5u ng=1
 MO2 A2 LOW OT VSS sg13_lv_nmos m=1 w=2u l=0.5u ng=1

@@ -1,8 +1,11 @@
 from snic import template
-from snic.layout import BAR_GAP, PAD_METAL1, box
+from snic.layout import BAR_GAP, CONT_ACTIV_SPACE, CONT_HALF, PAD_METAL1, PAD_UPPER, POLY_PAD_HALF, box
 from snic.template import ACTIV_SPACE, GATPOLY_SPACE, METAL1, METAL1_SPACE, METAL2, METAL2_SPACE, NWELL_BOTTOM, VBN_Y
 
-SITES = 18
+# the core of tail, pairs and loads, with a capacitor half on either side
+CORE_SITES = 18
+SIDE_SITES = 21
+SITES = CORE_SITES + 2 * SIDE_SITES
 
 DEVICES = [
     # name  model           w    l     nf  m  gate contact
@@ -11,10 +14,13 @@ DEVICES = [
     ("MB", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
     ("MLA", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "none"),
     ("MLB", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "none"),
+    ("MF", "sg13_lv_pmos", 1.0, 0.13, 1, 1, "none"),
+    ("MC1", "sg13_lv_nmos", 12.0, 3.0, 3, 1, "top"),
+    ("MC2", "sg13_lv_nmos", 12.0, 3.0, 3, 1, "top"),
 ]
 
 # site tracks of the Metal2 pins, the inputs on the two middle ones
-TRACKS = {"A": 8, "A_N": 9, "Y": 12, "Y_N": 13}
+TRACKS = {net: track + SIDE_SITES for net, track in {"A": 8, "A_N": 9, "Y": 12, "Y_N": 13}.items()}
 
 STRIP = 0.26
 DRAIN_STRIP = 2 * PAD_METAL1[1]
@@ -25,6 +31,13 @@ GATE_BAR = 0.20
 NWELL_NACTIV_SPACE = 0.31
 NWELL_PACTIV_ENCLOSURE = 0.31
 POLY_ACTIV_SPACE = 0.07
+
+# inner supply, a Metal2 bus between the Y_N run and the VBP stacks' pads
+BUS_Y = 6.20
+BUS_WIDTH = 0.22
+CAP_GATE_STRIP = 0.16
+FILTER_GATE_OFFSET = 0.8
+PSD_GATE_SPACE = 0.30
 
 
 def draw(cell):
@@ -82,10 +95,11 @@ def draw(cell):
         for column in odd:
             cell.rect(METAL1, box(column.left, column.bottom, column.right, drain_bottom + DRAIN_STRIP))
 
-    # loads over their own pairs, low in the NWell with their tops level, gates up to the VBP track
+    # loads over their own pairs, low in the NWell with their tops level, gates up to the VBP track,
+    # sources up to the inner supply bus
     heights = {name: cell.draft(name).activ.height() for name in ("MLA", "MLB")}
     load_top = NWELL_BOTTOM + NWELL_PACTIV_ENCLOSURE + max(heights.values())
-    loads = {}
+    loads, sources = {}, []
     for name, net, device, mirror in (("MLA", "Y_N", left, False), ("MLB", "Y", right, True)):
         loads[net] = cell.place(name, device.activ.center().x, load_top - heights[name] / 2, mirror=mirror)
     for net, device in loads.items():
@@ -96,8 +110,9 @@ def draw(cell):
         gate = cell.gate_contact(drain.center().x, y_contact)
         stack = cell.bias("VBP", drain.center().x)
         cell.rect(METAL1, box(gate.left, gate.bottom, gate.right, stack.top))
-        cell.to_vdd(device.sd[0])
-        cell.to_vdd(device.sd[-1])
+        for column in (device.sd[0], device.sd[-1]):
+            cell.rect(METAL1, box(column.left, column.bottom, column.right, BUS_Y))
+            sources.append(cell.via(column.center().x, BUS_Y, along="y", upper_along="x"))
 
     # outputs, Y straight down onto its strip, Y_N over the input pins' ends in Metal2
     x_y = cell.pin("Y", TRACKS["Y"])
@@ -108,3 +123,39 @@ def draw(cell):
     cell.wire(METAL2, [(x_start, run), (x_y_n, run)], width=template.PIN_WIDTH)
     cell.via(x_start, run, along="y", upper_along="x")
     cell.pin("Y_N", TRACKS["Y_N"], reach=run)
+
+    # filter capacitor, a half beside the tail on either side, gates joined on top and up to the bus
+    cap = cell.draft("MC1")
+    y = template.PTAP_Y + template.TAP_HEIGHT / 2 + template.PSD_ENCLOSURE + PSD_GATE_SPACE - cap.activ.bottom
+    filter_gate_y = y + cap.poly.top + GATPOLY_SPACE + POLY_PAD_HALF
+    risers = []
+    for name, side in (("MC1", -1), ("MC2", 1)):
+        x = middle + side * (tail.activ.width() / 2 + ACTIV_SPACE + cap.activ.width() / 2)
+        device = cell.place(name, x, y)
+        for column in device.sd:
+            cell.to_vss(column)
+        top = device.gates[0].top
+        strip = cell.rect(METAL1, box(device.gates[0].left, top - CAP_GATE_STRIP, device.gates[-1].right, top))
+        x_riser = device.gates[len(device.gates) // 2].center().x
+        cell.rect(METAL1, box(x_riser - CAP_GATE_STRIP / 2, strip.bottom, x_riser + CAP_GATE_STRIP / 2, BUS_Y))
+        risers.append(cell.via(x_riser, BUS_Y, along="y", upper_along="x"))
+        if name == "MC2":
+            grounded = device.sd[-1]
+
+    # filter PMOS over the right half, source to VDD, drain to the bus, gate down to the capacitor's outer column
+    x_gate = grounded.center().x
+    bottom = filter_gate_y + CONT_HALF + CONT_ACTIV_SPACE + 0.01
+    if bottom < NWELL_BOTTOM + NWELL_PACTIV_ENCLOSURE - 1e-6:
+        raise ValueError("the filter PMOS would sit outside the NWell")
+    resistor = cell.place("MF", x_gate - FILTER_GATE_OFFSET, bottom + cell.draft("MF").activ.height() / 2)
+    cell.gate_bar(resistor, "bottom", right=x_gate + POLY_PAD_HALF, height=GATE_BAR)
+    pad = cell.gate_contact(x_gate, filter_gate_y)
+    cell.rect(METAL1, box(grounded.left, grounded.top, grounded.right, pad.top))
+    cell.bridge_to_vdd(resistor.sd[1])
+    drain = resistor.sd[0]
+    cell.rect(METAL1, box(drain.left, drain.bottom, drain.right, BUS_Y))
+    tap = cell.via(drain.center().x, BUS_Y, along="y", upper_along="x")
+
+    # the bus
+    ends = [shape.center().x for shape in risers + sources + [tap]]
+    cell.rect(METAL2, box(min(ends) - PAD_UPPER[0], BUS_Y - BUS_WIDTH / 2, max(ends) + PAD_UPPER[0], BUS_Y + BUS_WIDTH / 2))
