@@ -9,7 +9,6 @@ DEVICES = [
     ("MNC", "sg13_lv_nmos", 4.0, 4.0, 1, 1, "top"),
     ("MNR", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
     ("MRF", "sg13_lv_pmos", 1.0, 0.13, 1, 1, "none"),
-    ("MRC", "sg13_lv_nmos", 24.0, 3.0, 6, 1, "top"),
     ("MRL", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "top"),
     ("MRP", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
     ("MRT", "sg13_lv_nmos", 6.0, 3.0, 2, 1, "top"),
@@ -28,7 +27,7 @@ DEVICES = [
 ]
 
 # left to right; a number is extra space in um
-NMOS_ROW = ["MNC", "MNP", "MNT", "MNR", "MRP", "MRT", "MRC", "MO1", "MO5", "MO2", "MO8", "MO9", "MCB"]
+NMOS_ROW = ["MNC", "MNP", "MNT", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9", "MCB"]
 PMOS_ROW = [10.0, "MRF", "MRL", "MS1", "MS2", "MO4", "MO7", "MO3", "MO6"]
 
 
