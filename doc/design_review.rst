@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three rounds of review. The first (findings F1 to F9) worked concrete cases with the kit's models before any design work. A second reading of the plan and its specification gave the cases S1 to S5, which were taken into the plan as the changes C1 to C5. A separate review then took those changes on their own, against the plan alone, and worked them at the worst corner (R1 to R8). The changes and fixes are recorded here and in the cells' configuration, and no limit was eased. A finding whose cell or bench is not built yet stays open here and has a row in signoff/pending.
+The plan has had three rounds of review. The first (findings F1 to F9) worked concrete cases with the kit's models before any design work. A second reading of the plan and its specification gave the cases S1 to S5, which were taken into the plan as the changes C1 to C5. A separate review then took those changes on their own, against the plan alone, and worked them at the worst corner (R1 to R8). The gate style chosen after the first cells, an in-cell supply filter, had a review of its own in the same way (P1 to P3), and the two-level prototypes added P4. The changes and fixes are recorded here and in the cells' configuration, and no limit was eased. A finding whose cell or bench is not built yet stays open here and has a row in signoff/pending.
 
 First round
 -----------
@@ -167,8 +167,8 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D1
      - mcml_buf's supply current rises by 16 to 25 % of I_tail at each output crossing, against 10 % (`signoff run signoff/mcml.toml` on commit 52ac5fa, extracted cell), and by 9 to 25 % over fan-outs of 1, 4 and 8 on the redrawn cell (commit e3136e3). The first reading took the triode loads' concave I-V as the cause. Taken apart term by term on the redrawn cell (table below), the largest term at fan-out 4 and 8 is the charge that the driven gates' tail nodes draw through the cell's outputs when those outputs cross: holding them removes 16 and 20 points at tt and 25 C, 10 and 13 at ss and 125 C. The cell's own loads come second: linear resistors in their place lower the peak above I_cell by 14 to 16 points at tt but open a dip below it of 7 to 19 %. At fan-out 1 no single term dominates.
      - high
-     - Open. Sizing the loads and pair, a smaller swing, and PMOS diodes beside the loads did not reach 10 % (schematic). Compensating NMOS devices from VDD to the tail node, gated by the outputs, gave 9.5 to 85 % with a strong dependence on temperature. The best candidate so far, a pair of half the width with MOS gate capacitors to VDD on Y and Y_N (1.5 um by 1.5 um) and on the tail node (1 um by 1 um), reached 5.4 to 6.2 % at -40 and 25 C but 10.2 % at tt and 14.6 % at ss at 125 C, where the dip at the input crossing dominates, and it was 30 to 55 % slower to 90 % of the swing. A fix changes the gate or the plan. The capacitor candidate was proposed as C6 and not built after its review (W1 to W6 below).
-     - Row ripple for mcml_buf, open in signoff/pending with the fault tail_gate_on_vdd, which cannot be judged while ripple fails.
+     - Fixed by the gate style (below): a supply filter in every cell, a PMOS of 1 um by 0.13 um in triode from VDD and 72 um2 of NMOS gate capacitor on the inner supply, with a filtered replica in mcml_bias. Earlier attempts, none of which reached 10 %: sizing the loads and pair, a smaller swing, PMOS diodes beside the loads, compensating NMOS devices from VDD to the tail node (9.5 to 85 %), and the capacitor change C6 (not built after its review, W1 to W6 below).
+     - Row ripple at fan-outs of 1, 4 and 8, tt and ss, -40 to 125 C: 0.0 to 4.6 % on commit f925ed7. The fault filter_removed (ripple 16.0 %) and tail_gate_on_vdd (105 %) must fail it, and both do.
    * - D2
      - A tail's current still changes 5 to 9 % between a drain-source voltage of 0.3 and 0.55 V at L = 8 um. With VBN from a two-level replica, mcml_buf carried 20.7 to 21.6 uA and failed rest_current.
      - high
@@ -367,6 +367,235 @@ Each cell gives the larger peak of the cell's VDD current away from I_cell, in %
 
 The driven gates' tail nodes are the main term wherever the ripple is worst. A held tail in the cell under test is no cure on its own: at fan-out 1 it opens a dip below I_cell of 27 to 29 %, which comes about 55 ps after the input crossing, because the pair then carries less than the tail current while its inputs cross. That is the cost which finding G8 names for the held-tail style. The cell's own wire capacitance does not matter for the ripple (pins only), so the faster layout neither helps nor hurts it. The loads' non-linearity is a larger term than the 0 to 3 points of the schematic study (G1): on the extraction, resistors in the cell under test alone move the larger peak by -16 to +9 points.
 
+Gate style
+----------
+
+`python3 study/gate_style.py --buffer NETLIST` runs the ripple bench with each candidate's devices added to every mcml_buf of the bench (driver, cell under test and fan-out), outside CI, and writes its table to build/study/gate_style.md. NETLIST is an extraction of mcml_buf without a filter. The figures below come from the extraction of commit 2cb575c, with mcml_bias from its schematic and its replica filter sized as the candidate's, at 13 points: fan-outs of 1, 4 and 8 at tt and ss, -40 and 125 C, and fan-out 8 at ff, 1.32 V and -40 C (182 runs, 40 core-minutes). Drop is the inner supply's drop at rest over those points, tail the tail node at rest at ss and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 12 14
+
+   * - candidate
+     - added gate (um2)
+     - drop (mV)
+     - points met
+     - worst ripple (%)
+     - tail node (V)
+     - least swing at half period end (%)
+   * - as drawn
+     - 0
+     - 0
+     - 1
+     - 28.6, ff fan-out 8
+     - 0.429
+     - 90.6
+   * - held tail, 6 um by 1 um
+     - 6
+     - 0
+     - 1
+     - 18.9, ff fan-out 8
+     - 0.429
+     - 89.7
+   * - held tail, 6 um by 2 um
+     - 12
+     - 0
+     - 4
+     - 19.8, ss 125 C fan-out 1
+     - 0.429
+     - 88.3
+   * - held tail, 12 um by 2 um
+     - 24
+     - 0
+     - 6
+     - 20.2, ss 125 C fan-out 1
+     - 0.429
+     - 87.3
+   * - filter, PMOS 2 um by 0.13 um
+     - 36
+     - 14 to 29
+     - 12
+     - 15.9, ff fan-out 8
+     - 0.403
+     - 90.2
+   * - filter, PMOS 2 um by 0.13 um
+     - 72
+     - 14 to 29
+     - 12
+     - 12.3, ff fan-out 8
+     - 0.403
+     - 90.4
+   * - filter, PMOS 2 um by 0.13 um
+     - 144
+     - 14 to 29
+     - 13
+     - 9.7, ff fan-out 8
+     - 0.403
+     - 90.6
+   * - filter, PMOS 1.5 um by 0.13 um
+     - 72
+     - 18 to 39
+     - 12
+     - 10.7, ff fan-out 8
+     - 0.394
+     - 90.4
+   * - filter, PMOS 1.5 um by 0.13 um
+     - 96
+     - 18 to 39
+     - 13
+     - 9.6, ff fan-out 8
+     - 0.394
+     - 90.6
+   * - filter, PMOS 1 um by 0.13 um
+     - 36
+     - 27 to 58
+     - 12
+     - 11.4, ff fan-out 8
+     - 0.375
+     - 90.3
+   * - filter, PMOS 1 um by 0.13 um
+     - 54
+     - 27 to 58
+     - 13
+     - 9.7, ff fan-out 8
+     - 0.375
+     - 90.5
+   * - filter, PMOS 1 um by 0.13 um, capacitor in fingers 1.5 um long
+     - 72
+     - 27 to 58
+     - 13
+     - 8.7, ff fan-out 8
+     - 0.375
+     - 90.6
+   * - filter, PMOS 1 um by 0.13 um, capacitor in fingers 3 um long
+     - 72
+     - 27 to 58
+     - 13
+     - 8.7, ff fan-out 8
+     - 0.375
+     - 90.6
+   * - filter, PMOS 2 um by 0.13 um, and held tail 6 um by 1 um
+     - 42
+     - 14 to 29
+     - 12
+     - 14.1, ff fan-out 8
+     - 0.403
+     - 89.2
+
+No candidate changed the delay by more than 4 % (fan-out 4, tt -40 C and ss 125 C: 282 to 300 ps against 286 and 298 ps as drawn), except the held tails of 12 and 24 um2 (up to 312 ps). A held tail meets at most 6 points and ends its half periods short of 90 % of the swing, because the dip at its own inputs' crossing grows with the capacitor (G8). The filter cuts every term at once. Its peak falls with the product of its resistance and capacitance until a floor of about 8.5 % at ff and fan-out 8, which no larger capacitor removes: doubling the capacitor at 2 um moved the worst point by 2.6 points and doubling it again by less. Length of the capacitor's fingers does not matter between 1.5 and 3 um. The drawn filter is the 1 um PMOS with 72 um2 in fingers 3 um long, the smallest capacitor that met every point with a margin of more than one point.
+
+The filter's peak current floor at ff comes from what bypasses it: the loads' drain junctions and channels lie in the NWell on VDD, and the outputs' wire capacitance to VDD.
+
+Review of the supply filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter was reviewed against the plan alone, with the schematics of mcml_buf and mcml_bias, before it was built. The review worked the cases at the worst corner with its own testbenches and compared each with an unfiltered copy of both cells. It confirmed the drop (26.9 mV at ff and -40 C, 50.6 mV at ss and -40 C, 58.8 mV at ss and 125 C) and a difference of less than 1 mV between the replica's inner supply and a cell's at ss and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - P1
+     - The filter takes 39 to 47 mV of tail VDS from a series-gated two-level stack at ss and 1.08 V, settled and at the lower crossing, because the lower input's high level is the driver's inner supply. With a shift of 0.20 V the tail current at the lower crossing falls from 17.6 to 15.5 uA at -40 C and from 17.2 to 15.3 uA at 125 C (a stand-in stack with mcml_buf's sizes, already below saturation without the filter). Applied to the plan's 3 to 16 mV at a 30 mV drop this leaves -13 to +7 mV at ss and 125 C, an estimate and not a run.
+     - high
+     - Open with the two-level cells. Either the library's drop is halved (a 2 um PMOS, which needs 144 um2 of capacitor for the same ripple) or the two-level cells are sized or chosen for the full 58 mV. The two-level study below shows that the stack does not fit even before the filter's drop at a 0.20 to 0.25 V shift.
+     - stack_headroom of mcml_and2 and mcml_xor2 at ss, -40 and 125 C, with filtered drivers and the tail current at the lower crossing, in signoff/pending with the two-level cells.
+   * - P2
+     - A 5 % step of VDD at -40 C makes the cell's own VDD current jump by 23 uA at ss and 51 uA at ff (115 and 250 % of I_tail) while the capacitor follows, against 3.6 and 4.0 uA unfiltered, and it stays outside 2 % of I_tail for 15.7 ns at ss. VBP settles within 3 mV in 25 to 26 ns at ss (6 ns unfiltered) and the driven low level in 45 to 53 ns (22 to 30 ns).
+     - medium
+     - The proposed fix, a capacitor of the same size on the replica's inner supply, was run and not built: it gave 21 ns for VBP at ss and 18 to 20 ns at ff, and 50 to 56 ns for the driven low level at ss, no gain. The step current is the filter's charge and not data ripple. The demonstrator's rows sbox_rest_current and sbox_ripple must keep VDD free of steps or report the step current apart.
+     - The bias row's settling after a 5 % VDD step (tt and ss, a row of 50 gates): 28 ns at tt and 114 ns at ss for the slowest of VBN, VBP and the swing (commit f925ed7), against a limit of 1000 ns. The demonstrator's rows in signoff/pending.
+   * - P3
+     - After a 50 mV step of a driver's high level at ss, 1.08 V and -40 C, the driven gate's low level moves 28 mV (21 mV unfiltered) and takes 2.2 to 3.0 ns to come within 3 mV, against 0.07 ns unfiltered, with no ringing. At ss and 125 C and at tt and 25 C the filtered cell settles no slower.
+     - low
+     - Open. Every cell's filter drops the same as the replica's, so only a cell with another high level (a converter, or a cell whose filter does not scale) makes the step. The timing views characterise delay with such a driver.
+     - With the timing views (pending rows views:mcml_buf:liberty and mcml:spec:toggle_rate).
+
+Cases that showed no fault: mcml_buf's tail stays above saturation at ss (129 and 104 mV settled and at the crossing at -40 C, 72 and 42 mV at 125 C, against 176 to 97 mV unfiltered); start-up from a 10 ns ramp with 1 and 50 gates settles VBN, VBP and the swing within 0.91 us at ss and ff, and the capacitor's charge delays them by at most 0.05 us; start-up from a 10 us ramp settles by the end of the ramp with 1 gate at ss and ff and with 50 gates at ss and 125 C; the swing margin at tt and 125 C is 20.1 mV filtered against 18.8 mV unfiltered (on the review's own definition of V_sw,min); an mcml_buf chain at fan-out 4 still reaches V_sw,min at a 500 ps half period at ss and -40 C, as without the filter, and the inner supply droops by at most 0.9 mV over 60 fast cycles. Two start-up runs with 50 gates and a 10 us ramp (ss and ff at -40 C) stopped with a time step too small on the IREF node at 0.73 and 0.54 V of VDD. The unfiltered bias stops at the same point, so they stay open with the IREF range (G6). The review did not run the ripple bench, extracted netlists, mismatch between MRF and MF, the sf and fs corners, IREF steps or a VDD step during toggling.
+
+Two-level prototypes
+~~~~~~~~~~~~~~~~~~~~
+
+`python3 study/two_level.py --buffer NETLIST` measures prototypes of mcml_and2 and mcml_xor2 behind the filter, scaled to each cell's current, in the ripple bench's style: each input pair driven by its own filtered mcml_buf, inputs toggling every 5 ns. The cells under test are schematics with the extracted mcml_buf's wire capacitance copied onto each pair's nets, the drivers and loads the extraction of commit 2cb575c with the filter added, and mcml_bias its schematic. The lower input is shifted by a pair with its own VBN tail and a VBN sink on each output (0.22 to 0.23 V), because a source follower shifts by 0.40 to 0.56 V even at 2 uA.
+
+The figures below are from the run with the drawn filter's sizes (1 um and 72 um2 per 20 uA, scaled), fan-outs of 1, 4 and 8 at tt and 25 C and ss at 125 and -40 C, 54 runs and 20 core-minutes. The worst ripple is the larger of the cell's own peaks against its stated I_cell and the drivers' peaks against I_tail. Headroom is the tail node less the tail's VDSAT at the lower input's crossing, at its least over corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 10 13 13 12 13
+
+   * - prototype
+     - I_cell (uA)
+     - gate area (um2)
+     - worst ripple (%)
+     - least headroom (mV)
+     - least swing (mV)
+     - delay at fan-out 4 (ps)
+   * - mcml_and2, series-gated, dummy upper pair on the A_N branch, shift 0.19 to 0.23 V
+     - 59
+     - 270
+     - 33.4, ss -40 C
+     - -197
+     - 188
+     - 653 to 964 from A, 278 to 318 from B
+   * - the same with 1 uA sinks keeping both upper pairs on
+     - 63
+     - 288
+     - 36.2, ss -40 C
+     - -197
+     - 203
+     - 660 to 931 from A, 301 to 370 from B
+   * - mcml_xor2, series-gated, shift 0.19 to 0.23 V
+     - 59
+     - 270
+     - 33.4, ss -40 C
+     - -196
+     - 187
+     - 662 to 988 from A, 262 to 301 from B
+   * - the same with 1 uA sinks keeping both upper pairs on
+     - 61
+     - 279
+     - 34.6, ss -40 C
+     - -196
+     - 197
+     - 655 to 942 from A, 272 to 309 from B
+   * - the same with half the shifter's sinks, shift 62 to 75 mV (fan-out 4 only)
+     - 48
+     - 221
+     - 7.2, tt 25 C and ss -40 C
+     - -38
+     - 263
+     - 602 to 634 from A, 283 to 314 from B
+   * - mcml_and2, single level: pairs A and B with 10 uA tails and a 10 uA offset into shared loads, then a restoring pair
+     - 50
+     - 229
+     - 12.6, ss -40 C
+     - -1 (the pairs' tails, least over the window)
+     - 150
+     - 406 to 456 from A, 494 to 539 from B
+
+With the filter the driving mcml_buf gates stay at 7.7 % or less in every run (22 to 37 % in the unfiltered runs at fan-out 4). The series-gated cells' own figure at ss is mostly a resting offset: with their tail below saturation at every corner they draw 55.5 to 59.4 uA against 59 to 63 uA stated. Only the small shift keeps the tail near saturation, and it is 38 mV short at ss and 125 C. The single-level summing gate misses its swing (150 to 190 mV against V_sw,min of 0.18 to 0.25 V), because its restoring pair sees only about 0.12 V either way. The two-level cells are therefore drawn series-gated with a small shift and a current that keeps each upper pair on, with the dummy upper pair in mcml_and2, once a lower pair and tail are sized to clear saturation at ss and 125 C with the filter's drop. mcml_ao21 was not prototyped. mcml_and2 with the small shift, and fan-outs 1 and 8 of the small shift, were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - P4
+     - The ripple row judges peaks, and a resting current that depends on the data passes any filter. In the series-gated cells at ss and -40 C the charge drawn per 2.5 ns input state differs by about 3 fC between the states 01 and 10 and the states 11 and 00 (5.4 to 7.5 % of I_tail x 2.5 ns), because their tail, below saturation, draws a current that depends on the state. The filter lowered that spread for mcml_xor2 with the keep-alive sinks from 20.1 to 6.1 % only by smearing each crossing's charge over the next state, and the summing gate keeps 3.5 to 7.9 %. mcml_buf draws the same resting current in both states within 0.001 % of I_tail.
+     - high
+     - Open with the two-level cells. Their tails must stay in saturation in every state (stack_headroom at the lower crossing and settled), and the demonstrator's attack rows integrate the current.
+     - The two-level cells' rows rest_current per state and stack_headroom, and the demonstrator's attack rows, in signoff/pending.
+
 Review after the first cells
 ----------------------------
 
@@ -381,10 +610,10 @@ The plan's review of the first two cells (G1 to G10) is repeated here with what 
      - state
    * - G1
      - mcml_buf misses 10 % ripple at every point, and the loads were wrongly taken as the main term.
-     - Open. The term table above names the driven gates' tail nodes as the main term and corrects D1. The gate style that removes it is not chosen yet, so ripple stays in signoff/pending.
+     - Covered for mcml_buf. The term table above names the driven gates' tail nodes as the main term and corrects D1. The supply filter chosen by measurement (Gate style) holds the ripple to 4.6 % at worst over fan-outs of 1, 4 and 8, and the fault filter_removed, which leaves out the filter's PMOS, fails the row.
    * - G2
      - The ripple bench ran at fan-out 4 only, and 4 ns half periods did not finish the swing at fan-out 8.
-     - Covered. The rows ripple, ripple_transitions and ripple_stretch run at fan-outs of 1, 4 and 8, tt and ss, -40, 25 and 125 C, with 5 ns half periods (91.8 % of the swing at worst). Liberty's max_capacitance comes with the timing views.
+     - Covered. The rows ripple, ripple_transitions and ripple_stretch run at fan-outs of 1, 4 and 8, tt and ss, -40, 25 and 125 C, with 5 ns half periods (90.6 % of the swing at worst on commit f925ed7). Liberty's max_capacitance comes with the timing views.
    * - G3
      - A cell's ripple depends on its driver.
      - Covered for mcml_buf: the bench drives the cell from an mcml_buf that drives nothing else. The converters' rows come with the converters.
@@ -402,10 +631,10 @@ The plan's review of the first two cells (G1 to G10) is repeated here with what 
      - Open. The new bench tests follow the existing skip, which is still to be removed.
    * - G8
      - The held-tail candidate fails on the extracted cell.
-     - Open with the gate style. The own-tail row of the term table shows the dip on the redrawn cell.
+     - Closed. The held tail was measured again on the redrawn extraction (Gate style): it met at most 6 of 13 points and ended its half periods short of 90 % of the swing, so it was not chosen.
    * - G9
      - Series-gated two-level cells miss ripple by 2 to 4 times.
-     - Open with the gate style; the two-level cells stand in signoff/pending.
+     - Open. The two-level prototypes behind the filter (Two-level prototypes, below the gate style) show that with a 0.22 to 0.23 V shift the series-gated tail is below saturation at every corner, and no topology met 10 % everywhere. The two-level cells stand in signoff/pending.
    * - G10
      - An in-cell supply filter takes its drop from the stack, and every filter must drop the same voltage.
-     - Open with the gate style.
+     - Partly covered. MRF in mcml_bias drops within 1 mV of a cell's MF (review of the supply filter), and mcml_buf's stack_headroom at ss includes the drop (0.074 V at 125 C). Open for the two-level cells (P1).

@@ -32,8 +32,18 @@ Every logic signal is a pair of wires, X and X_N. Logic 1 puts X at the high lev
    * - supply ripple
      - ripple
      - at most 10 % of I_tail, 5 % as a stretch goal
+   * - drop of the supply filter
+     - V_f
+     - 27 mV (ff, 1.32 V, -40 C) to 58 mV (ss, 1.08 V, 125 C) in every cell
 
-Only sg13_lv_nmos and sg13_lv_pmos devices are used, with ntap1 and ptap1 taps. Each gate has one NMOS tail biased from VBN, one or two levels of NMOS differential pairs, and two PMOS loads biased in triode from VBP.
+Only sg13_lv_nmos and sg13_lv_pmos devices are used, with ntap1 and ptap1 taps. Each gate has one NMOS tail biased from VBN, one or two levels of NMOS differential pairs, two PMOS loads biased in triode from VBP, and a supply filter.
+
+Supply filter
+-------------
+
+Every cell takes its VDD through a filter of its own. MF, a PMOS with its gate on VSS, works in triode from VDD to the cell's inner supply VDDF, and MC, an NMOS gate capacitor, holds VDDF against VSS. The loads have their sources on VDDF and their bulk, the row's NWell, on VDD. For each 20 uA of the cell's current the filter takes a PMOS of 1 um by 0.13 um and 72 um2 of capacitor. It drops V_f and has a time constant of 1.8 to 2.7 ns, so the current that the cell draws from VDD moves little while its outputs cross and the charge of each crossing is drawn over a few nanoseconds. A cell of N unit currents takes N times both, so that every filter drops the same voltage as the replica in mcml_bias, which sets VBP for loads whose sources sit on a filtered supply. The drop is taken from each cell's stack headroom.
+
+Without the filter, mcml_buf's supply current rose by 9 to 25 % of I_tail at each crossing of its outputs, mostly from the charge that the driven gates' tail nodes draw through the outputs. The filter was chosen among the candidates that keep the circuit style by measuring each on the extracted cell in the ripple bench (design review, Gate style). A capacitor on the tail node met at most 6 of 13 points. With a 1 um PMOS the filter met all of them from 54 um2 of capacitor on, with the worst point at ff and fan-out 8, and a filter with half the drop needed twice the capacitor. None changed the delay.
 
 Template
 --------
@@ -122,7 +132,7 @@ mcml_bias sets VBN and VBP for one row of cells. It sits near the middle of its 
 
 VBN comes from a replica of mcml_buf's stack. IREF flows through MNP, a half-size copy of the pair device with its gate at VDD, into MNT, one half of a tail, whose gate sits on the IREF pin. The stack is thus a diode that carries exactly IREF, and a unit tail, twice MNT, carries 2 x IREF. The pin sits one gate-source voltage above VSS, which leaves at least 0.5 V below VDD for the reference block's current source. MNT is drawn 3.05 um wide instead of 3 um, because at tt MNP runs out of saturation and the replica's tail sees a lower drain voltage than mcml_buf's. MNR, an NMOS with its gate at VDD, passes the pin voltage to VBN and keeps the row's gate capacitance off the pin. MNC is a gate capacitor on the pin.
 
-VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the cell has no zero-current state and needs no start-up circuit.
+VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. MRL and MS1 sit on the replica's own inner supply behind MRF, a copy of a unit gate's MF, and the whole replica tail current flows through it, so the replica's VDDF drops exactly as a cell's does. MRP and MNP take their gates on that VDDF, the high level of a driving gate. The replica carries no capacitor, because it does not switch. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the cell has no zero-current state and needs no start-up circuit.
 
 MCB holds VBP still while the row switches. It is an NMOS gate capacitor between VBP and VDD, with its channel on VBP and its gate on VDD, so it stays inverted over the whole range of VBP and fits the NMOS row. Without it, the loads' gate-drain capacitance kicked VBP by up to 60 mV at ss and -40 C, and the low level of a switching gate wandered by 0.2 V, because the OTA's output is a high-impedance node.
 
@@ -153,6 +163,10 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
      - as mcml_buf's MLA, MA, MT
      - 1.2 / 0.5, 2; 1.8 / 0.13, 4; 6 / 3, 2
      - replica half-gate
+   * - MRF
+     - as mcml_buf's MF
+     - 1 / 0.13, 1
+     - replica's supply filter, gate on VSS
    * - MS1, MS2
      - sg13_lv_pmos
      - 1 / 0.5, 1 and 2 / 0.5, 2
@@ -221,16 +235,26 @@ mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
    * - MLA, MLB
      - sg13_lv_pmos
      - 1.2 / 0.5, 2
-     - triode loads on VBP
+     - triode loads on VBP, sources on VDDF
+   * - MF
+     - sg13_lv_pmos
+     - 1 / 0.13, 1
+     - supply filter from VDD to VDDF, gate on VSS
+   * - MC1, MC2
+     - sg13_lv_nmos
+     - 12 / 3, 3 each
+     - filter capacitor, gate on VDDF
 
-The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads stay in triode at ss and -40 C, which keeps VBP above 0.19 V where the OTA can reach it.
+The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads stay in triode at ss and -40 C. With the filter's drop on their sources VBP comes down to 0.12 V at ss and 125 C (mcml_bias figures).
 
 The layout is drawn for speed, because the wiring on the outputs and on the driven inputs sets most of the delay. The pair devices have four fingers of 0.45 um, the tallest that fits between the tail's poly and the NWell, so each gate bar is short. The sources face the middle and meet the tail's drain column through one strip under the pairs. Each load sits directly above its own pair, and a short Metal1 strip over the pair's gate bar joins its two drain columns to the load. The inputs take the two middle tracks, with the gate contacts under the pins. Y lands on its strip from track 12. Y_N reaches track 13 through one Metal2 run above the input pins' ends, so Y_N carries about 0.3 fF more wire than Y and the two outputs no longer run side by side. The rest of the coupling between Y and Y_N is that of the two pins, which the template places on adjacent tracks.
+
+The filter capacitor is drawn in two halves of three fingers, 4 um wide and 3 um long, one on each side of the tail, so the inputs keep the two middle tracks. Each half has its gates joined on top and taken up to a Metal2 bus at y = 6.20 um, which runs between the Y_N run and the VBP stacks and collects the loads' sources. MF sits in the NWell over the right half, with its source bridged to the VDD straps and its gate taken down to the capacitor's outer VSS column. The core of tail, pairs and loads takes 18 sites and each half of the capacitor 21, so the cell is 60 sites wide.
 
 Figures
 -------
 
-The figures below come from `signoff run signoff/mcml.toml` on commit e3136e3 (last line SIGNOFF OPEN), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin. Rows without a temperature sweep run at 25 C at tt and 125 C at ss only, and the table says so.
+The figures below come from `make signoff` on commit f925ed7 (last line SIGNOFF OPEN, with toggle_rate and the Verilog model open), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin. Rows without a temperature sweep run at 25 C at tt and 125 C at ss only, and the table says so.
 
 .. list-table:: mcml_buf
    :header-rows: 1
@@ -244,18 +268,18 @@ The figures below come from `signoff run signoff/mcml.toml` on commit e3136e3 (l
      - ss 125 C
    * - swing (V)
      - 0.318
-     - 0.305
-     - 0.284
-     - 0.344
-     - 0.335
-     - 0.319
+     - 0.306
+     - 0.285
+     - 0.345
+     - 0.336
+     - 0.324
    * - V_sw,min (V)
-     - 0.187
-     - 0.206
-     - 0.242
+     - 0.188
+     - 0.207
+     - 0.245
      - 0.176
-     - 0.195
-     - 0.232
+     - 0.196
+     - 0.233
    * - V_sw,max (V)
      - 0.521
      - 0.480
@@ -266,31 +290,31 @@ The figures below come from `signoff run signoff/mcml.toml` on commit e3136e3 (l
    * - swing margin (V)
      - 0.130
      - 0.099
-     - 0.042
-     - 0.168
-     - 0.140
-     - 0.087
+     - 0.040
+     - 0.169
+     - 0.141
+     - 0.091
    * - swing headroom (V)
      - 0.203
      - 0.174
-     - 0.122
-     - 0.224
-     - 0.195
-     - 0.141
+     - 0.121
+     - 0.223
+     - 0.194
+     - 0.136
    * - tail current (uA)
-     - 20.17
+     - 20.08
+     - 20.12
      - 20.20
-     - 20.25
-     - 19.60
-     - 19.62
-     - 19.67
+     - 19.58
+     - 19.59
+     - 19.64
    * - resting current less I_cell (% of I_tail)
-     - 0.84
-     - 0.98
-     - 1.25
-     - 2.00
-     - 1.90
-     - 1.64
+     - 0.38
+     - 0.58
+     - 1.00
+     - 2.12
+     - 2.04
+     - 1.81
    * - balance (%)
      - not run
      - below 0.001
@@ -302,11 +326,27 @@ The figures below come from `signoff run signoff/mcml.toml` on commit e3136e3 (l
      - not run
      - not run
      - not run
-     - 0.177
-     - 0.160
-     - 0.128
+     - 0.130
+     - 0.110
+     - 0.074
+   * - drop of the supply filter (mV)
+     - 36.2
+     - 39.4
+     - 43.1
+     - 49.6
+     - 53.7
+     - 57.6
+   * - time constant of the supply filter (ns)
+     - 1.76
+     - 1.89
+     - 2.02
+     - 2.45
+     - 2.60
+     - 2.73
 
-The ripple bench drives the cell from an mcml_buf that drives nothing else and loads each output with 1, 4 or 8 mcml_buf inputs, as one instance with a multiplier. The inputs toggle every 5 ns, and the first period is left out. Ripple is the peak of the cell's own VDD current above and below I_cell (20 uA), over I_tail, and both peaks are judged.
+The swing bench steps the cell's own VDD by 10 mV after both static states and takes the filter's time constant as the time for VDDF to cover 63 % of its step. The tail's headroom at ss is 47 to 54 mV less than without the filter, close to the filter's drop.
+
+The ripple bench drives the cell from an mcml_buf that drives nothing else and loads each output with 1, 4 or 8 mcml_buf inputs, as one instance with a multiplier. The inputs toggle every 5 ns, and the first period is left out. Ripple is the peak of the cell's own VDD current above and below I_cell (20 uA), over I_tail, and both peaks are judged. The peaks below I_cell at ss include the resting current's offset of 1.8 to 2.1 %.
 
 .. list-table:: mcml_buf ripple (% of I_tail)
    :header-rows: 1
@@ -319,58 +359,58 @@ The ripple bench drives the cell from an mcml_buf that drives nothing else and l
      - ss 25 C
      - ss 125 C
    * - fan-out 1, above I_cell
-     - 15.3
-     - 12.4
-     - 9.3
-     - 14.9
-     - 11.8
-     - 8.6
+     - 1.1
+     - 1.2
+     - 1.4
+     - 0.8
+     - 0.8
+     - 0.8
    * - fan-out 1, below I_cell
-     - 10.6
-     - 9.1
-     - 6.7
-     - 14.7
-     - 13.2
-     - 10.9
+     - 2.2
+     - 1.7
+     - 0.9
+     - 4.6
+     - 4.2
+     - 3.7
    * - fan-out 4, above I_cell
-     - 24.5
-     - 20.9
-     - 15.5
-     - 24.1
-     - 21.0
-     - 15.9
-   * - fan-out 4, below I_cell
-     - 6.5
-     - 5.3
-     - 3.8
-     - 9.9
-     - 8.7
-     - 7.1
-   * - fan-out 8, above I_cell
-     - 25.2
-     - 22.7
-     - 17.6
-     - 23.9
-     - 22.0
-     - 17.9
-   * - fan-out 8, below I_cell
-     - 4.9
-     - 3.8
      - 2.4
-     - 8.1
-     - 7.2
-     - 5.6
+     - 2.2
+     - 2.1
+     - 0.1
+     - 0.0
+     - 0.1
+   * - fan-out 4, below I_cell
+     - 1.4
+     - 0.9
+     - 0.2
+     - 3.6
+     - 3.3
+     - 2.9
+   * - fan-out 8, above I_cell
+     - 3.1
+     - 3.0
+     - 2.8
+     - 0.5
+     - 0.4
+     - 0.4
+   * - fan-out 8, below I_cell
+     - 1.8
+     - 1.2
+     - 0.3
+     - 3.7
+     - 3.4
+     - 2.9
    * - swing at the end of each half period, fan-out 8 (% of static)
-     - 94.7
-     - 97.4
-     - 99.3
-     - 91.8
-     - 94.8
-     - 98.1
+     - 93.7
+     - 96.8
+     - 99.1
+     - 90.6
+     - 94.1
+     - 97.6
 
-The ripple limit of 10 % is met only at fan-out 1, tt and 125 C. The design review takes the ripple apart term by term (D1). The swing at the end of each half period is 98.9 % or more at fan-out 1 and 4.
+The ripple limit of 10 % and the stretch goal of 5 % are met at every point, 4.6 % at worst (ss, fan-out 1, -40 C). Without the filter the same bench gave 2.4 to 25.2 % (commit e3136e3). At ff, 1.32 V and -40 C, which the cells' configuration does not run, the same bench on the same netlists gave 8.5 % above I_cell at fan-out 8. The swing at the end of each half period is 97.6 % or more at fan-out 1 and 4, and 90.6 % at worst at fan-out 8 (ss, -40 C), against a limit of 90 %.
 
-The delay runs from the crossing of the driver's outputs to the crossing of the cell's outputs. The table gives the slower of the two edges, which differ by 18 ps at most. The schematic runs are `signoff sim signoff/mcml.toml ripple --schematic --at fanout=4` on the same commit, and the previous layout's are the same bench on the layout of commit 1a357a9.
+The delay runs from the crossing of the driver's outputs to the crossing of the cell's outputs. The table gives the slower of the two edges, which differ by 11 ps at most. The schematic runs are `signoff sim signoff/mcml.toml ripple --schematic --at fanout=4` on the same commit.
 
 .. list-table:: mcml_buf delay (ps)
    :header-rows: 1
@@ -383,42 +423,35 @@ The delay runs from the crossing of the driver's outputs to the crossing of the 
      - ss 25 C
      - ss 125 C
    * - fan-out 1, extracted
-     - 128
-     - 129
+     - 131
+     - 133
+     - 135
      - 132
-     - 132
-     - 134
-     - 139
+     - 136
+     - 142
    * - fan-out 4, extracted
      - 289
-     - 284
-     - 278
-     - 304
-     - 302
+     - 285
+     - 281
      - 300
+     - 300
+     - 302
    * - fan-out 4, schematic
      - 159
-     - 155
+     - 156
      - 153
-     - 164
      - 162
      - 161
-   * - fan-out 4, previous layout, extracted
-     - 310
-     - 308
-     - 305
-     - 324
-     - 327
-     - 329
+     - 161
    * - fan-out 8, extracted
-     - 506
+     - 503
      - 498
-     - 482
-     - 534
-     - 532
-     - 526
+     - 484
+     - 524
+     - 528
+     - 528
 
-The extracted cell is 1.83 times slower than its schematic at tt and 1.86 times at ss, against a target of 1.3. The Metal2 pins alone, two adjacent pairs over the whole pin span as the template places them, make 221 ps at tt and 233 ps at ss (design review D5).
+The filter does not change the delay: the drawn cell takes 285 ps at fan-out 4, tt and 25 C, against 284 ps before it. The extracted cell is 1.83 times slower than its schematic at tt and 1.88 times at ss, against a target of 1.3. The Metal2 pins alone, two adjacent pairs over the whole pin span as the template places them, make 221 ps at tt and 233 ps at ss (design review D5).
 
 .. list-table:: mcml_bias
    :header-rows: 1
@@ -428,24 +461,24 @@ The extracted cell is 1.83 times slower than its schematic at tt and 1.86 times 
      - ss 125 C
    * - VBN (V)
      - 0.455
-     - 0.502
+     - 0.504
    * - VBP (V)
-     - 0.381
-     - 0.191
+     - 0.335
+     - 0.122
    * - swing reference (V)
-     - 0.309
-     - 0.312
+     - 0.308
+     - 0.310
    * - settling after power-up (ns)
-     - 221
-     - 531
+     - 194
+     - 495
    * - settling after a 10 % step of IREF (ns)
-     - 199
-     - 365
+     - 207
+     - 389
    * - settling after a 5 % step of VDD (ns)
-     - 10
-     - 56
+     - 28
+     - 114
 
-Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. A signal that never leaves its band counts as settled at once. The limit is 1000 ns. Schematic runs of the bias bench over tt and ss at -40, 25 and 125 C put the swing reference between 0.29 and 0.34 V.
+Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. A signal that never leaves its band counts as settled at once. The limit is 1000 ns. The swing reference is now taken from the replica's inner supply. VBP sits 46 to 69 mV lower than without the filter, because the loads' sources sit lower by the filter's drop, and at ss and 125 C it is 0.12 V, where the OTA's output device MO9 works in triode. The swing still follows the reference there (0.323 V against 0.310 V).
 
 .. list-table:: Area
    :header-rows: 1
@@ -455,16 +488,18 @@ Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV 
      - size (um)
      - area (um2)
    * - mcml_buf
-     - 18
-     - 8.64 x 7.56
-     - 65.3
+     - 60
+     - 28.80 x 7.56
+     - 217.7
    * - mcml_bias
-     - 95
-     - 45.60 x 7.56
-     - 344.7
+     - 139
+     - 66.72 x 7.56
+     - 504.4
 
-signoff's area figure takes the outer halves of the rails as well (69.1 and 364.8 um2).
+signoff's area figure takes the outer halves of the rails as well (230.4 and 533.8 um2). The filter takes 42 of mcml_buf's 60 sites.
 
-Two hand checks run after each sign-off run. The V_sw,min check compares the swept 0.206 V at tt and 25 C with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.138 V, so the square law puts the 98 % point at 1.2 x 0.138 = 0.166 V, a ratio of 1.24. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
+Three hand checks run after each sign-off run. The V_sw,min check compares the swept 0.207 V at tt and 25 C with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.138 V, so the square law puts the 98 % point at 1.2 x 0.138 = 0.166 V, a ratio of 1.25. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
 
-The delay check (`python3 -m snic.delaycheck`) takes the ripple run at tt, 25 C and fan-out 4 and compares its slower edge with 0.69 x (V_sw / I_tail) x C_load. C_load is read from the netlist that the run simulated: the wire capacitance on Y, with the coupling to Y_N counted twice, and for each load the wire capacitance on A, with the coupling to A_N counted twice, plus the gate oxide capacitance of one pair device (2.24 nm of oxide over 1.8 um by 0.13 um). On commit e3136e3 that is 0.69 x 0.305 V / 20 uA x 25.45 fF = 268.8 ps against 283.4 ps simulated, a ratio of 1.05. The check fails outside 1 / 1.3 to 1.3. It leaves out the cell's own drain capacitance, so it holds at fan-out 4 and 8 and reads 1.5 at fan-out 1.
+The filter check (`python3 -m snic.filtercheck`) takes the swing run at tt and 25 C and compares the filter's time constant with R x C by hand. R is the drop at rest over the cell's resting current, and C is the gate oxide capacitance of the capacitor devices on VDDF in the schematic (2.24 nm of oxide, 15.41 fF/um2, over 72 um2). On commit f925ed7 that is 39.4 mV / 20.12 uA x 1.11 pF = 2.17 ns against 1.89 ns simulated, a ratio of 0.87. The check fails outside 1 / 1.4 to 1.4, so a missing half of the capacitor, or a filter PMOS of twice the width, is caught.
+
+The delay check (`python3 -m snic.delaycheck`) takes the ripple run at tt, 25 C and fan-out 4 and compares its slower edge with 0.69 x (V_sw / I_tail) x C_load. C_load is read from the netlist that the run simulated: the wire capacitance on Y, with the coupling to Y_N counted twice, and for each load the wire capacitance on A, with the coupling to A_N counted twice, plus the gate oxide capacitance of one pair device (2.24 nm of oxide over 1.8 um by 0.13 um). On commit f925ed7 that is 0.69 x 0.304 V / 20 uA x 25.34 fF = 267.3 ps against 285.1 ps simulated, a ratio of 1.07. The check fails outside 1 / 1.3 to 1.3. It leaves out the cell's own drain capacitance, so it holds at fan-out 4 and 8 (1.00 at fan-out 8) and reads 1.57 at fan-out 1.

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -12,15 +13,22 @@ STUBS = ROOT / "tests" / "cases" / "bench_stubs.sp"
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run(bench, tmp_path, **params):
-    """The bench's deck around the stand-in cells, with the corner's parameters; returns what it printed."""
+def run(bench, tmp_path, kit=False, **params):
+    """The bench's deck around the stand-in cells, with the corner's parameters; returns what it printed.
+    With kit, the kit's tt models are included for a bench that probes a kit device of its own."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    head = []
+    if kit:
+        models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        head = [f".lib {models}/models/cornerMOSlv.lib mos_tt"]
+        init = (models / ".spiceinit").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
+        (tmp_path / ".spiceinit").write_text(init)
     values = {"vdd": 1.2, "itail": 20e-6, "icell_mcml_buf": 20e-6, "done": 1, "bump": 0, "dip": 0, "fanout": 4,
               "rise_r": 1e3, "fall_r": 1e3, "input_c": 1e-15, "load_gain": 0,
-              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2}
+              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2, "filter_r": 1, "filter_c": 1e-18}
     values.update(params)
     values = {key: value for key, value in values.items() if value is not None}
-    deck = [lines[0], ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), STUBS.read_text()]
+    deck = [lines[0], *head, ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), STUBS.read_text()]
     deck += lines[1:]
     path = tmp_path / f"{bench}.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -103,3 +111,11 @@ def test_bias_counts_a_signal_inside_its_band_as_settled(tmp_path, vbp_iref, set
         assert settle[4] == 0
     else:
         assert settle[4] == pytest.approx(5 + 20 * math.log(5.5 / 5), abs=1.0)
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(2e3, 1e-12), (1e3, 0.5e-12)])
+def test_swing_bench_takes_the_filter_drop_and_time_constant(tmp_path, resistance, capacitance):
+    # the stand-in draws 20 uA through a plain RC, so the drop is 20 uA x R and the time constant R x C
+    text = run("swing", tmp_path, kit=True, filter_r=resistance, filter_c=capacitance)
+    assert figures(text, "filter_drop") == [pytest.approx(20e-6 * resistance, rel=0.01)]
+    assert figures(text, "filter_tau_ns") == [pytest.approx(resistance * capacitance * 1e9, rel=0.02)]

@@ -2,8 +2,12 @@
 * mcml_buf: an RC-limited differential output whose time constant is rise_r or fall_r times 50 fF,
 * its swing cut to done after 1 ns, an input capacitance of input_c on each wire, and a supply
 * current of 20 uA that bumps on rising and dips on falling transitions and carries load_gain times
-* the current that the outputs drive into their loads
+* the current that the outputs drive into their loads; that current flows through a supply filter of
+* filter_r and filter_c, and the tail node is a bare node for the benches' probes
 .subckt mcml_buf a a_n y y_n vbn vbp vdd vss
+rfilter vdd vddf {filter_r}
+cfilter vddf vss {filter_c}
+rtail tail vss 1meg
 cin a vss {input_c}
 cin_n a_n vss {input_c}
 bstate s vss v = v(a) > v(a_n) ? 1 : 0
@@ -15,7 +19,7 @@ by yi vss v = v(vdd) - v(w) * (1 - v(sf))
 byn yi_n vss v = v(vdd) - v(w) * v(sf)
 ry yi y 100
 ry_n yi_n y_n 100
-bsupply vdd vss i = 20u + 4 * v(sf) * (1 - v(sf)) * (bump * v(s) - dip * (1 - v(s)))
+bsupply vddf vss i = 20u + 4 * v(sf) * (1 - v(sf)) * (bump * v(s) - dip * (1 - v(s)))
 + + load_gain * (abs(v(yi) - v(y)) + abs(v(yi_n) - v(y_n))) / 100
 .ends
 

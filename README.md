@@ -30,6 +30,8 @@ Python 3.10 or later with the package's own dependencies:
 | `make test` | rebuilds every view, runs pytest, then `signoff run signoff/mcml.toml` whole, and prints signoff/pending |
 | `make lef-update` | copies the rebuilt LEF abstracts into lef/ for a commit |
 | `python3 study/ripple_terms.py` | the ripple study, outside CI: the ripple bench with one element at a time made ideal |
+| `python3 study/gate_style.py --buffer NETLIST` | the gate-style study, outside CI: the ripple bench with each candidate's devices added to an extraction of mcml_buf without a filter |
+| `python3 study/two_level.py --buffer NETLIST` | the two-level prototypes of mcml_and2 and mcml_xor2 behind the filter, outside CI |
 
 `make test` fails when signoff fails. Set `PYTHON` to the virtual environment's interpreter where `python3` is not it. Each phase prints its wall time and the core-minutes it used.
 
