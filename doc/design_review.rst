@@ -489,7 +489,7 @@ The filter's peak current floor at ff comes from what bypasses it: the loads' dr
 Review of the supply filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The filter was reviewed against the plan alone, with the schematics of mcml_buf and mcml_bias, before it was built. The review worked the cases at the worst corner with its own testbenches and compared each with an unfiltered copy of both cells. It confirmed the drop (26.9 mV at ff and -40 C, 50.6 mV at ss and -40 C, 58.8 mV at ss and 125 C) and a difference of less than 1 mV between the replica's inner supply and a cell's at ss and -40 C.
+Before the filter was built, an independent review took it against the plan alone, with the schematics of mcml_buf and mcml_bias. It worked the cases below at the worst corner with testbenches of its own and compared each with an unfiltered copy of both cells. It confirmed the drop (26.9 mV at ff and -40 C, 50.6 mV at ss and -40 C, 58.8 mV at ss and 125 C) and a difference of less than 1 mV between the replica's inner supply and a cell's at ss and -40 C.
 
 .. list-table::
    :header-rows: 1

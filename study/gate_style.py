@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ripple_terms import Corner, StudyError, digest, joined_lines, larger_peak, read_figures, spice_init  # noqa: E402
+from ripple_terms import (  # noqa: E402
+    Corner, StudyError, digest, joined_lines, larger_peak, ngspice, read_figures, spice_init,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ripple.sp"
@@ -193,18 +194,7 @@ def figures_of(log):
 def simulate(run, bench, cells, init):
     start = time.monotonic()
     try:
-        run.folder.mkdir(parents=True)
-        (run.folder / "run.sp").write_text(compose(bench, run.corner, run.fanout, run.style))
-        (run.folder / "cells.spice").write_text(cells[run.style])
-        (run.folder / ".spiceinit").write_text(init)
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=run.folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-        log = result.stdout + result.stderr
-        (run.folder / "run.log").write_text(log)
-        if result.returncode != 0:
-            raise StudyError(f"ngspice exited with {result.returncode}")
+        log = ngspice(run.folder, compose(bench, run.corner, run.fanout, run.style), cells[run.style], init)
         run.figures = figures_of(log)
     except StudyError as error:
         run.error = str(error)

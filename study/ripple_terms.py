@@ -381,28 +381,32 @@ def spice_init():
 # runs
 
 
+def ngspice(folder, deck, cells, init):
+    """Runs deck in a new folder beside cells.spice and the kit's .spiceinit; returns the log."""
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
+    (folder / ".spiceinit").write_text(init)
+    result = subprocess.run(
+        ["ngspice", "-b", "run.sp"],
+        cwd=folder,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise StudyError(f"ngspice exited with {result.returncode}")
+    return log
+
+
 def simulate(run, bench, netlist, init, baseline=None):
     start = time.monotonic()
     try:
         deck, cells, run.note = compose(bench, netlist, run.corner, run.fanout, run.variant, baseline)
-        run.folder.mkdir(parents=True)
-        (run.folder / "run.sp").write_text(deck)
-        (run.folder / "cells.spice").write_text(cells)
-        (run.folder / ".spiceinit").write_text(init)
-
-        environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"],
-            cwd=run.folder,
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-            env=environment,
-        )
-        log = result.stdout + result.stderr
-        (run.folder / "run.log").write_text(log)
-        if result.returncode != 0:
-            raise StudyError(f"ngspice exited with {result.returncode}")
+        log = ngspice(run.folder, deck, cells, init)
         run.figures = run_figures(log)
     except StudyError as error:
         run.error = str(error)

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gate_style import Style, device, spice_bias, styled_buffer  # noqa: E402
-from ripple_terms import Corner, StudyError, digest, joined_lines, read_figures, spice_init  # noqa: E402
+from ripple_terms import Corner, StudyError, digest, joined_lines, ngspice, read_figures, spice_init  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BIAS = ROOT / "cells" / "mcml_bias" / "mcml_bias.cdl"
@@ -431,18 +430,7 @@ def simulate(run, cells, init, units):
     start = time.monotonic()
     topology = TOPOLOGIES[run.topology]
     try:
-        run.folder.mkdir(parents=True)
-        (run.folder / "run.sp").write_text(deck(run.corner, run.fanout, topology, units[run.topology]))
-        (run.folder / "cells.spice").write_text(cells[run.topology])
-        (run.folder / ".spiceinit").write_text(init)
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=run.folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-        log = result.stdout + result.stderr
-        (run.folder / "run.log").write_text(log)
-        if result.returncode != 0:
-            raise StudyError(f"ngspice exited with {result.returncode}")
+        log = ngspice(run.folder, deck(run.corner, run.fanout, topology, units[run.topology]), cells[run.topology], init)
         found = read_figures(log, dict.fromkeys(figure_names(topology), 1))
         run.figures = {name: values[0] for name, values in found.items()}
         run.figures["delays"] = read_delays(log)
