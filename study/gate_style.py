@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ripple_terms import (  # noqa: E402
-    Corner, StudyError, digest, joined_lines, larger_peak, ngspice, read_figures, spice_init,
+    Corner, StudyError, check_tools, digest, joined_lines, larger_peak, ngspice, read_figures, spice_init,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -258,10 +258,7 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        if "PDK_ROOT" not in os.environ:
-            raise StudyError("PDK_ROOT is not set")
-        if shutil.which("ngspice") is None:
-            raise StudyError("ngspice is not on the path")
+        check_tools()
         if not args.buffer.is_file():
             raise StudyError(f"no netlist {args.buffer}")
         buffer, bias, bench = args.buffer.read_text(), BIAS.read_text(), BENCH.read_text()

@@ -381,6 +381,13 @@ def spice_init():
 # runs
 
 
+def check_tools():
+    if "PDK_ROOT" not in os.environ:
+        raise StudyError("PDK_ROOT is not set")
+    if shutil.which("ngspice") is None:
+        raise StudyError("ngspice is not on the path")
+
+
 def ngspice(folder, deck, cells, init):
     """Runs deck in a new folder beside cells.spice and the kit's .spiceinit; returns the log."""
     folder.mkdir(parents=True)
@@ -545,10 +552,7 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        if "PDK_ROOT" not in os.environ:
-            raise StudyError("PDK_ROOT is not set")
-        if shutil.which("ngspice") is None:
-            raise StudyError("ngspice is not on the path")
+        check_tools()
         folder = (args.netlists or NETLISTS).resolve()
         netlists = read_netlists(folder, args.netlists is None)
         bench = BENCH.read_text()

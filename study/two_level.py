@@ -12,7 +12,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gate_style import Style, device, spice_bias, styled_buffer  # noqa: E402
-from ripple_terms import Corner, StudyError, digest, joined_lines, ngspice, read_figures, spice_init  # noqa: E402
+from ripple_terms import (  # noqa: E402
+    Corner, StudyError, check_tools, digest, joined_lines, ngspice, read_figures, spice_init,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 BIAS = ROOT / "cells" / "mcml_bias" / "mcml_bias.cdl"
@@ -583,10 +585,7 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        if "PDK_ROOT" not in os.environ:
-            raise StudyError("PDK_ROOT is not set")
-        if shutil.which("ngspice") is None:
-            raise StudyError("ngspice is not on the path")
+        check_tools()
         if not args.buffer.is_file():
             raise StudyError(f"no netlist {args.buffer}")
         sizes = Filter()
