@@ -1,7 +1,7 @@
 ripple: supply current of mcml_buf through input transitions, at a fan-out of {fanout}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref {iref}
 xbias iref vbn vbp vdd 0 mcml_bias
 
 * design values as node voltages, for the control block
@@ -9,9 +9,9 @@ vicell pcell 0 {icell_mcml_buf}
 vitail ptail 0 {itail}
 
 * the cell under test is driven by an mcml_buf that drives nothing else; the inputs toggle every
-* 5 ns, long enough for the output to finish its swing at fan-out 8, ss and -40 C
-vin in 0 pulse({vdd} '{vdd}-0.3' 2n 100p 100p 4.9n 10n)
-vin_n in_n 0 pulse('{vdd}-0.3' {vdd} 2n 100p 100p 4.9n 10n)
+* 6 ns, long enough for the output to finish its swing at fan-out 8, ss and -40 C
+vin in 0 pulse({vdd} '{vdd}-0.3' 2n 100p 100p 5.9n 12n)
+vin_n in_n 0 pulse('{vdd}-0.3' {vdd} 2n 100p 100p 5.9n 12n)
 xdrv in in_n d d_n vbn vbp vdd 0 mcml_buf
 
 vdut vddut 0 {vdd}
@@ -27,15 +27,15 @@ let static_swing = v(y) - v(y_n)
 set static_value = $&static_swing
 
 * the first period is left out; the next two are measured
-tran 2p 32n 0 2p
+tran 2p 38n 0 2p
 let icell = v(pcell)
 let itail = v(ptail)
 let supply = -i(vdut)
-meas tran high max supply from=11.5n to=32n
-meas tran low min supply from=11.5n to=32n
-meas tran average avg supply from=11.5n to=32n
-meas tran output_high find v(y) at=21.9n
-meas tran output_low find v(y) at=16.9n
+meas tran high max supply from=13.5n to=38n
+meas tran low min supply from=13.5n to=38n
+meas tran average avg supply from=13.5n to=38n
+meas tran output_high find v(y) at=25.9n
+meas tran output_low find v(y) at=19.9n
 let ripple_mean_ua = average * 1e6
 * the peaks above and below I_cell are printed and judged on their own
 let ripple_pct = abs(high - icell[0]) / itail[0] * 100

@@ -6,9 +6,9 @@ swing: static levels, balance and resting current of mcml_buf
 vdd vdd 0 {vdd}
 * IREF from a PMOS mirror on VDD, as a reference block delivers it, so that the rows also hold the
 * bias cell's compliance at its IREF pin
-iref0 ird 0 10u
-xird ird ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xirm iref ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+iref0 ird 0 {iref}
+xird ird ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1 mm_ok=0
+xirm iref ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1 mm_ok=0
 xbias iref vbn vbp vdd 0 mcml_bias
 
 * design values as node voltages, for the control block
@@ -24,10 +24,12 @@ vdut vddut 0 pwl(0 {vdd} 1n {vdd} 1.001n '{vdd}+0.01')
 vssdut ssdut 0 0
 xdut d d_n y y_n vbn vbp vddut ssdut mcml_buf
 
-* probe copy of the tail, for VDSAT only
-eqt qt 0 xdut.tail 0 1
-vqt qt qtd 0
-xqt qtd vbn 0 0 sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
+* probe copy of the tail, for VDSAT only: it carries the tail's own current at the tail's own VDS,
+* has no mismatch of its own, and a loop sets its gate, so a mismatch sample moves it with the tail
+fqt 0 qtd vssdut 1
+cqt qtd 0 1p
+bqg qg 0 v = v(vbn) + 0.2 * tanh(5e3 * (v(qtd) - v(xdut.tail)))
+xqt qtd qg 0 0 sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng} mm_ok=0
 
 .control
 set num_threads=1
@@ -36,7 +38,7 @@ save all @n.xqt.nsg13_lv_nmos[vdss]
 * state 1: Y high
 op
 let tail = i(vssdut)
-let copy = i(vqt) / tail
+let copy = v(qtd) - v(xdut.tail)
 let headroom = v(xdut.tail) - @n.xqt.nsg13_lv_nmos[vdss]
 let supply = -i(vdut)
 let high = v(y)
@@ -53,7 +55,7 @@ alter vin dc = 0
 alter vin_n dc = $&v(vdd)
 op
 let tail = i(vssdut)
-let copy = i(vqt) / tail
+let copy = v(qtd) - v(xdut.tail)
 let headroom = v(xdut.tail) - @n.xqt.nsg13_lv_nmos[vdss]
 let supply = -i(vdut)
 let high = v(y_n)
@@ -80,9 +82,13 @@ print tail_current_ua
 let filter_drop = v(vddut) - v(xdut.vddf)
 let filter_supply_ua = supply * 1e6
 print filter_drop filter_supply_ua
-let copies_off = (abs($copy1 - 1) gt 0.02) + (abs(copy - 1) gt 0.02)
+
+* the cell's drop less the replica's, which the shared VBP assumes to be zero
+let filter_offset_mv = (filter_drop - (v(vdd) - v(xbias.vddf))) * 1e3
+print filter_offset_mv
+let copies_off = (abs($copy1) gt 1m) + (abs(copy) gt 1m) + ($tail1 le 0) + (tail le 0)
 if copies_off gt 0
-  echo "error: tail probe copy is off by more than 2 % of the tail current, sizes differ from mcml_buf"
+  echo "error: the tail probe copy did not settle on the tail's current and VDS"
 else
   let stack_headroom = $headroom1
   print stack_headroom
@@ -90,9 +96,9 @@ else
   print stack_headroom
 end
 
-tran 5p 40n 0 5p
+tran 10p 20n 0 10p
 meas tran inner_start find v(xdut.vddf) at=0.9n
-meas tran inner_end find v(xdut.vddf) at=40n
+meas tran inner_end find v(xdut.vddf) at=20n
 let inner_mark = inner_start + 0.632 * (inner_end - inner_start)
 meas tran inner_crossing when v(xdut.vddf)=$&inner_mark rise=1
 let filter_tau_ns = (inner_crossing - 1.0005e-9) * 1e9

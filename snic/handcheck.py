@@ -67,15 +67,15 @@ def main(argv=None):
         path = Path(args.log)
         if not path.is_file():
             raise HandCheckError(f"there is no file {path}")
-        figures = read_figures(path.read_text(errors="replace"), ["vsw_min", "vov_pair"])
-        hand, ratio, held = check(figures["vsw_min"], figures["vov_pair"], args.factor)
+        figures = read_figures(path.read_text(errors="replace"), ["vsw_up", "vov_pair"])
+        hand, ratio, held = check(figures["vsw_up"], figures["vov_pair"], args.factor)
     except HandCheckError as error:
         print(f"V_sw,min hand check: error: {error}", file=sys.stderr)
         return 2
 
     verdict = "holds" if held else "FAILS"
     print(
-        f"V_sw,min hand check {verdict}: swept {figures['vsw_min']:.4f} V, "
+        f"V_sw,min hand check {verdict}: swept {figures['vsw_up']:.4f} V, "
         f"square law {hand:.4f} V from Vov {figures['vov_pair']:.4f} V, "
         f"ratio {ratio:.3f}, allowed {1 / args.factor:.3f} to {args.factor:.3f}"
     )

@@ -27,8 +27,8 @@ HOLD_PF = 10
 FANOUTS = (1, 4, 8)
 
 # the levels are read at the end of a half period, where the bench reads its output
-HIGH_AT = "21.9n"
-LOW_AT = "16.9n"
+HIGH_AT = "25.9n"
+LOW_AT = "19.9n"
 EDGES = 3
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

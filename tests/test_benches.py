@@ -7,28 +7,35 @@ from pathlib import Path
 
 import pytest
 
+from snic.devices import read_cdl
+
 ROOT = Path(__file__).resolve().parent.parent
 STUBS = ROOT / "tests" / "cases" / "bench_stubs.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run(bench, tmp_path, kit=False, **params):
+def run(bench, tmp_path, tail_w=None, **params):
     """The bench's deck around the stand-in cells, with the corner's parameters; returns what it printed.
-    With kit, the kit's tt models are included for a bench that probes a kit device of its own."""
+    The kit's tt models are included where the bench has kit devices of its own, and tail_w gives the
+    stand-in mcml_buf a kit NMOS of that width as its tail."""
+    assert shutil.which("ngspice"), "ngspice is not on the path"
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     head = []
-    if kit:
+    if tail_w or any(re.match(r"^x\w+ .* sg13_lv_[np]mos ", line) for line in lines):
         models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
         head = [f".lib {models}/models/cornerMOSlv.lib mos_tt"]
         init = (models / ".spiceinit").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
         (tmp_path / ".spiceinit").write_text(init)
     values = {"vdd": 1.2, "itail": 20e-6, "icell_mcml_buf": 20e-6, "done": 1, "bump": 0, "dip": 0, "fanout": 4,
               "rise_r": 1e3, "fall_r": 1e3, "input_c": 1e-15, "load_gain": 0,
-              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2, "filter_r": 1, "filter_c": 1e-18}
+              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2, "filter_r": 1, "filter_c": 1e-18,
+              "stub_supply": 20e-6, "iref": 10e-6, "ramp": 10e-9, "mirror": 0}
     values.update(params)
     values = {key: value for key, value in values.items() if value is not None}
-    deck = [lines[0], *head, ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), STUBS.read_text()]
+    stubs = STUBS.read_text()
+    if tail_w:
+        stubs = stubs.replace("rtail tail vss 1\n", f"xtail tail vbn vss vss sg13_lv_nmos w={tail_w:g} l=3u ng=2\n")
+    deck = [lines[0], *head, ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), stubs]
     deck += lines[1:]
     path = tmp_path / f"{bench}.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -116,6 +123,76 @@ def test_bias_counts_a_signal_inside_its_band_as_settled(tmp_path, vbp_iref, set
 @pytest.mark.parametrize("resistance, capacitance", [(2e3, 1e-12), (1e3, 0.5e-12)])
 def test_swing_bench_takes_the_filter_drop_and_time_constant(tmp_path, resistance, capacitance):
     # the stand-in draws 20 uA through a plain RC, so the drop is 20 uA x R and the time constant R x C
-    text = run("swing", tmp_path, kit=True, filter_r=resistance, filter_c=capacitance)
+    text = run("swing", tmp_path, filter_r=resistance, filter_c=capacitance)
     assert figures(text, "filter_drop") == [pytest.approx(20e-6 * resistance, rel=0.01)]
     assert figures(text, "filter_tau_ns") == [pytest.approx(resistance * capacitance * 1e9, rel=0.02)]
+
+    # the stand-in replica drops 40 mV, so the offset is negative for the smaller resistance
+    assert figures(text, "filter_offset_mv") == [pytest.approx((20e-6 * resistance - 0.04) * 1e3, abs=0.2)]
+
+
+@pytest.mark.parametrize("width", [5.4e-6, 6.6e-6])
+def test_swing_bench_reads_the_tail_of_a_device_unlike_its_probe_copy(tmp_path, width):
+    # the stand-in's tail is 10 % narrower or wider than the bench's probe copy, as a mismatch sample
+    # would make it, and the bench still reads the current that the stand-in draws
+    text = run("swing", tmp_path, tail_w=width)
+    assert "error" not in text
+    assert figures(text, "tail_current_ua") == [pytest.approx(20.0, rel=0.01)] * 2
+    assert len(figures(text, "stack_headroom")) == 2
+
+
+def test_swing_bench_gives_no_headroom_for_a_tail_that_cannot_carry_the_current(tmp_path):
+    # a bare tail node sits at 20 uV, where no copy of the tail carries 20 uA
+    text = run("swing", tmp_path)
+    assert "error: the tail probe copy" in text
+    assert figures(text, "stack_headroom") == []
+
+
+def test_swing_bench_gives_no_headroom_for_a_reversed_tail_current(tmp_path):
+    text = run("swing", tmp_path, tail_w=6e-6, stub_supply=-20e-6)
+    assert "error: the tail probe copy" in text
+    assert figures(text, "stack_headroom") == []
+
+
+@pytest.mark.parametrize("iref, node_step", [(9e-6, 0.009), (11e-6, -0.011)])
+def test_bias_steps_iref_towards_the_middle_of_its_range(tmp_path, iref, node_step):
+    # the stand-in's IREF node is IREF x 10 kohm and VBP follows it twice over
+    settle = figures(run("bias", tmp_path, iref=iref), "settle_ns")
+    assert len(settle) == 9
+    assert settle[4] == pytest.approx(5 + 20 * math.log(abs(2 * node_step) / 5e-3), rel=0.03)
+
+
+def test_bias_from_the_mirror_delivers_iref(tmp_path):
+    # the stand-in's VBN is 0.45 V plus 5 V/V of the IREF node's offset from 0.1 V
+    text = run("bias", tmp_path, mirror=1)
+    assert figures(text, "vbn") == [pytest.approx(0.45, abs=0.01)]
+
+
+def test_bias_reports_the_start_up_overshoot_and_its_length(tmp_path):
+    # behind a 1 ns ramp the stand-in's swing starts near 0.3 x 1.38 V and falls to 0.3 V with the
+    # 20 ns time constant of VBP, so it stays above 110 % for 20 ns x ln(0.114 / 0.03)
+    text = run("bias", tmp_path, ramp=1e-9)
+    (overshoot,) = figures(text, "overshoot")
+    (length,) = figures(text, "overshoot_ns")
+    (valid,) = figures(text, "valid_ns")
+    assert overshoot == pytest.approx(1.0 + 0.114 / 0.3 * math.exp(-0.9 / 20), rel=0.03)
+    assert length == pytest.approx(20 * math.log(0.114 / 0.03) - 0.9, abs=1.5)
+    assert valid == pytest.approx(0, abs=0.5)
+
+
+def bench_sizes(bench, prefix):
+    """w, l in um and the finger count of a bench's probe copy, from its .param line."""
+    line = next(line for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines() if line.startswith(".param"))
+    values = dict(word.split("=") for word in line.split()[1:])
+    scale = {"u": 1.0, "n": 1e-3}
+    size = [float(values[f"{prefix}_{key}"][:-1]) * scale[values[f"{prefix}_{key}"][-1]] for key in ("w", "l")]
+    return (*size, int(values[f"{prefix}_ng"]))
+
+
+@pytest.mark.parametrize("bench, prefix, device", [("swing", "tail", "MT"), ("dc_switch", "pair", "MA"), ("dc_switch", "pair", "MB")])
+def test_probe_copies_have_the_sizes_of_the_cell(bench, prefix, device):
+    # the copies carry the copied device's current whatever their size, so a size that drifts from
+    # the schematic would go unnoticed in the benches themselves
+    model, w, l, fingers, m, _ = read_cdl(ROOT / "cells" / "mcml_buf" / "mcml_buf.cdl", "mcml_buf").devices[device]
+    assert model == "sg13_lv_nmos" and m == 1
+    assert bench_sizes(bench, prefix) == (pytest.approx(w), pytest.approx(l), fingers)

@@ -10,7 +10,8 @@ Circuit: dc_switch: swing limits of the mcml_buf pair level
 swing = 3.0576154044e-01
 vov_pair = {vov}
 vfull_square_law = 1.8953e-01
-vsw_min             =  {vsw}
+vsw_up              =  {vsw}
+vsw_down            = -{vsw}
 swing_margin = 1.0297100000e-01
 """
 

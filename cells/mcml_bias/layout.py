@@ -9,7 +9,7 @@ DEVICES = [
     ("MNC", "sg13_lv_nmos", 4.0, 4.0, 1, 1, "top"),
     ("MNR", "sg13_lv_nmos", 2.0, 0.5, 1, 1, "top"),
     ("MRF", "sg13_lv_pmos", 1.0, 0.13, 1, 1, "none"),
-    ("MRL", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "top"),
+    ("MRL", "sg13_lv_pmos", 2.0, 0.83, 2, 1, "top"),
     ("MRP", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
     ("MRT", "sg13_lv_nmos", 6.0, 3.0, 2, 1, "top"),
     ("MS1", "sg13_lv_pmos", 1.0, 0.5, 1, 1, "top"),

@@ -5,7 +5,7 @@ MNT NT IREF VSS VSS sg13_lv_nmos m=1 w=3.05u l=3u ng=1
 MNC VSS IREF VSS VSS sg13_lv_nmos m=1 w=4u l=4u ng=1
 MNR IREF VDD VBN VSS sg13_lv_nmos m=1 w=2u l=0.5u ng=1
 MRF VDDF VSS VDD VDD sg13_lv_pmos m=1 w=1u l=130n ng=1
-MRL LOW VBP VDDF VDD sg13_lv_pmos m=1 w=1.2u l=0.5u ng=2
+MRL LOW VBP VDDF VDD sg13_lv_pmos m=1 w=2u l=0.83u ng=2
 MRP LOW VDDF TR VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=4
 MRT TR VBN VSS VSS sg13_lv_nmos m=1 w=6u l=3u ng=2
 MS1 REF REF VDDF VDD sg13_lv_pmos m=1 w=1u l=0.5u ng=1

@@ -12,8 +12,8 @@ DEVICES = [
     ("MT", "sg13_lv_nmos", 6.0, 3.0, 2, 1, "bottom"),
     ("MA", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
     ("MB", "sg13_lv_nmos", 1.8, 0.13, 4, 1, "none"),
-    ("MLA", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "none"),
-    ("MLB", "sg13_lv_pmos", 1.2, 0.5, 2, 1, "none"),
+    ("MLA", "sg13_lv_pmos", 2.0, 0.83, 2, 1, "none"),
+    ("MLB", "sg13_lv_pmos", 2.0, 0.83, 2, 1, "none"),
     ("MF", "sg13_lv_pmos", 1.0, 0.13, 1, 1, "none"),
     ("MC1", "sg13_lv_nmos", 12.0, 3.0, 3, 1, "top"),
     ("MC2", "sg13_lv_nmos", 12.0, 3.0, 3, 1, "top"),
@@ -38,6 +38,9 @@ BUS_WIDTH = 0.22
 CAP_GATE_STRIP = 0.16
 FILTER_GATE_OFFSET = 0.8
 PSD_GATE_SPACE = 0.30
+
+# from the middle to each load's inner Activ edge, so that the loads' poly clears the input contacts
+LOAD_GAP = 0.30
 
 
 def draw(cell):
@@ -86,29 +89,35 @@ def draw(cell):
         cell.rect(METAL1, box(x - GATE_PAD[0] / 2, pad.bottom, x + GATE_PAD[0] / 2, pad.bottom + GATE_PAD[1]))
         cell.pin(net, TRACKS[net])
 
-    # drains, a strip above each pair's gate bar joining its two drain columns
+    # loads over the pairs, either side of the input contacts, low in the NWell with their tops level
+    drafts = {name: cell.draft(name) for name in ("MLA", "MLB")}
+    load_top = NWELL_BOTTOM + NWELL_PACTIV_ENCLOSURE + max(draft.activ.height() for draft in drafts.values())
+    loads, sources = {}, []
+    for name, net, side, mirror in (("MLA", "Y_N", -1, False), ("MLB", "Y", 1, True)):
+        activ = drafts[name].activ
+        x = middle + side * (LOAD_GAP + activ.width() / 2)
+        loads[net] = cell.place(name, x, load_top - activ.height() / 2, mirror=mirror)
+
+    # drains, a strip above each pair's gate bar joining its two drain columns and reaching under its load's
     drain_bottom = left.activ.top + BAR_GAP + GATE_BAR
     drains = {}
     for device, net in ((left, "Y_N"), (right, "Y")):
         odd = device.sd[1::2]
-        drains[net] = cell.rect(METAL1, box(odd[0].left, drain_bottom, odd[-1].right, drain_bottom + DRAIN_STRIP))
+        above = loads[net].sd[1]
+        strip_left, strip_right = min(odd[0].left, above.left), max(odd[-1].right, above.right)
+        drains[net] = cell.rect(METAL1, box(strip_left, drain_bottom, strip_right, drain_bottom + DRAIN_STRIP))
         for column in odd:
             cell.rect(METAL1, box(column.left, column.bottom, column.right, drain_bottom + DRAIN_STRIP))
 
-    # loads over their own pairs, low in the NWell with their tops level, gates up to the VBP track,
-    # sources up to the inner supply bus
-    heights = {name: cell.draft(name).activ.height() for name in ("MLA", "MLB")}
-    load_top = NWELL_BOTTOM + NWELL_PACTIV_ENCLOSURE + max(heights.values())
-    loads, sources = {}, []
-    for name, net, device, mirror in (("MLA", "Y_N", left, False), ("MLB", "Y", right, True)):
-        loads[net] = cell.place(name, device.activ.center().x, load_top - heights[name] / 2, mirror=mirror)
+    # load gates up to the VBP track from a contact over the inner finger, sources up to the inner supply bus
     for net, device in loads.items():
         drain = device.sd[1]
         cell.rect(METAL1, box(drain.left, drains[net].top, drain.right, drain.bottom))
         cell.gate_bar(device, "top", height=GATE_BAR)
         y_contact = cell.bar_contact_y(device, "top")
-        gate = cell.gate_contact(drain.center().x, y_contact)
-        stack = cell.bias("VBP", drain.center().x)
+        x_gate = device.fingers[0 if net == "Y" else -1].center().x
+        gate = cell.gate_contact(x_gate, y_contact)
+        stack = cell.bias("VBP", x_gate)
         cell.rect(METAL1, box(gate.left, gate.bottom, gate.right, stack.top))
         for column in (device.sd[0], device.sd[-1]):
             cell.rect(METAL1, box(column.left, column.bottom, column.right, BUS_Y))

@@ -3,8 +3,8 @@
 MT tail VBN VSS VSS sg13_lv_nmos m=1 w=6u l=3u ng=2
 MA Y_N A tail VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=4
 MB Y A_N tail VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=4
-MLA Y_N VBP VDDF VDD sg13_lv_pmos m=1 w=1.2u l=0.5u ng=2
-MLB Y VBP VDDF VDD sg13_lv_pmos m=1 w=1.2u l=0.5u ng=2
+MLA Y_N VBP VDDF VDD sg13_lv_pmos m=1 w=2u l=0.83u ng=2
+MLB Y VBP VDDF VDD sg13_lv_pmos m=1 w=2u l=0.83u ng=2
 MF VDDF VSS VDD VDD sg13_lv_pmos m=1 w=1u l=130n ng=1
 MC1 VSS VDDF VSS VSS sg13_lv_nmos m=1 w=12u l=3u ng=3
 MC2 VSS VDDF VSS VSS sg13_lv_nmos m=1 w=12u l=3u ng=3

@@ -1,0 +1,143 @@
+"""Mismatch rows of mcml_buf taken apart by device group, on the schematics."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "study" / "mismatch_terms"
+TABLE = ROOT / "build" / "study" / "mismatch_terms.md"
+CONFIG = "signoff/mcml.toml"
+COPIED = ("benches", "cells", "signoff")
+
+# device names of the two CDLs, by group
+GROUPS = {
+    "loads": {"mcml_buf": ("MLA", "MLB")},
+    "pair": {"mcml_buf": ("MA", "MB")},
+    "tail": {"mcml_buf": ("MT",)},
+    "filter": {"mcml_buf": ("MF", "MC1", "MC2")},
+    "bias": {"mcml_bias": "*"},
+    "bias mirror": {"mcml_bias": ("MNT", "MNP", "MNR", "MNC")},
+    "bias replica": {"mcml_bias": ("MRF", "MRL", "MRP", "MRT")},
+    "bias amplifier": {"mcml_bias": ("MO1", "MO2", "MO3", "MO4", "MO5", "MO6", "MO7", "MO8", "MO9", "MCB")},
+    "swing reference": {"mcml_bias": ("MS1", "MS2")},
+}
+
+ROWS = {
+    "balance_mismatch": ("swing", 10, "max"),
+    "rest_current_mismatch": ("swing", 3, "max"),
+    "swing_margin_mismatch": ("dc_switch", 0, "min"),
+}
+
+
+class StudyError(Exception):
+    pass
+
+
+def without_mismatch(text, devices):
+    """The CDL with mm_ok=0 on the named devices, or on every device for '*'."""
+    lines = text.splitlines()
+    found = set()
+    for index, line in enumerate(lines):
+        name = line.split()[0] if line.strip() else ""
+        if not name.upper().startswith("M"):
+            continue
+        if devices == "*" or name in devices:
+            lines[index] = line + " mm_ok=0"
+            found.add(name)
+    missing = set() if devices == "*" else set(devices) - found
+    if missing:
+        raise StudyError("not in the schematic: " + ", ".join(sorted(missing)))
+    if not found:
+        raise StudyError("the schematic has no device")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, group):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name in COPIED:
+        shutil.copytree(ROOT / name, folder / name)
+    for cell, devices in GROUPS.get(group, {}).items():
+        path = folder / "cells" / cell / f"{cell}.cdl"
+        path.write_text(without_mismatch(path.read_text(), devices))
+
+
+def simulate(folder, benches, cores):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", "tt", "--schematic", "-j", str(cores),
+               "--out", str(folder / "out")]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    # a missed row exits 1 too, so the run is judged by its closing line
+    lines = result.stdout.strip().splitlines()
+    if result.returncode not in (0, 1) or not lines or not lines[-1].startswith("Not a sign-off"):
+        raise StudyError(f"signoff sim failed in {folder}, see sim.log")
+    return folder / "out" / "spec" / "values.csv"
+
+
+def read_values(path):
+    values = {row: [] for row in ROWS}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] in values:
+                try:
+                    number = float(record["value"])
+                except ValueError:
+                    raise StudyError(f"{record['row']} reads {record['value']!r} in {path}") from None
+                if not math.isfinite(number):
+                    raise StudyError(f"{record['row']} reads {number} in {path}")
+                values[record["row"]].append(number)
+    empty = [row for row, numbers in values.items() if len(numbers) < 2]
+    if empty:
+        raise StudyError(f"fewer than two values for {', '.join(empty)} in {path}")
+    return values
+
+
+def summary(numbers, limit, sense):
+    outside = sum(1 for value in numbers if (value > limit if sense == "max" else value < limit))
+    worst = max(numbers) if sense == "max" else min(numbers)
+    return statistics.mean(numbers), statistics.stdev(numbers), worst, outside
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("groups", nargs="*", default=["none", *GROUPS])
+    parser.add_argument("-j", "--cores", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    unknown = [group for group in args.groups if group != "none" and group not in GROUPS]
+    if unknown:
+        parser.error("unknown groups: " + ", ".join(unknown))
+    if shutil.which("signoff") is None:
+        raise StudyError("signoff is not on the path")
+
+    benches = sorted({bench for bench, _, _ in ROWS.values()})
+    lines = ["| without mismatch | row | mean | sigma | worst | outside |", "| --- | --- | --- | --- | --- | --- |"]
+    # every copy is taken before the first run, so the sources may change while the study runs
+    for group in args.groups:
+        prepare(RUNS / group, group)
+    for group in args.groups:
+        values = read_values(simulate(RUNS / group, benches, args.cores))
+        for row, (bench, limit, sense) in ROWS.items():
+            mean, sigma, worst, outside = summary(values[row], limit, sense)
+            line = f"| {group} | {row} | {mean:.4g} | {sigma:.4g} | {worst:.4g} | {outside} of {len(values[row])} |"
+            lines.append(line)
+            print(line, flush=True)
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    TABLE.write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except StudyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -17,10 +17,7 @@ The flow needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and these tools o
 | GNU make, patch | the build, planted faults |
 | signoff | the project's sign-off command |
 
-Python 3.10 or later with the package's own dependencies:
-
-    python3 -m venv build/venv
-    build/venv/bin/python -m pip install -e '.[test]'
+and Python 3.10 or later with its venv module. The first `make` creates a virtual environment in build/venv and installs the package's own dependencies there, unless `PYTHON` names an interpreter that already has them. `make` and `make test` are then the whole set-up.
 
 ## Commands
 
@@ -33,7 +30,7 @@ Python 3.10 or later with the package's own dependencies:
 | `python3 study/gate_style.py --buffer NETLIST` | the gate-style study, outside CI: the ripple bench with each candidate's devices added to an extraction of mcml_buf without a filter |
 | `python3 study/two_level.py --buffer NETLIST` | the two-level prototypes of mcml_and2 and mcml_xor2 behind the filter, outside CI |
 
-`make test` fails when signoff fails. Set `PYTHON` to the virtual environment's interpreter where `python3` is not it. Each phase prints its wall time and the core-minutes it used.
+`make test` fails when signoff fails. Each phase prints its wall time and the core-minutes it used.
 
 ## Sign-off
 
