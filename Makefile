@@ -43,7 +43,7 @@ pytest: $(SETUP)
 
 signoff: $(SETUP)
 	signoff run signoff/mcml.toml; status=$$?; \
-	$(PYTHON) -m snic.handcheck build/signoff/mcml/spec/dc_switch/tt_temp_25/run.log || status=1; \
+	$(PYTHON) -m snic.handcheck build/signoff/mcml/spec/dc_switch/tt_iref_1e-05_temp_25/run.log || status=1; \
 	$(PYTHON) -m snic.filtercheck build/signoff/mcml/spec/swing/tt_temp_25/run.log || status=1; \
 	$(PYTHON) -m snic.delaycheck build/signoff/mcml/spec/ripple/tt_fanout_4_temp_25 || status=1; \
 	$(PYTHON) -m snic.vbpcheck build/signoff/mcml/spec/bias/tt_iref_1.1e-05_mirror_0_ramp_1e-08/run.log || status=1; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three rounds of review. The first (findings F1 to F9) worked concrete cases with the kit's models before any design work. A second reading of the plan and its specification gave the cases S1 to S5, which were taken into the plan as the changes C1 to C5. A separate review then took those changes on their own, against the plan alone, and worked them at the worst corner (R1 to R8). The gate style chosen after the first cells, an in-cell supply filter, had a review of its own in the same way (P1 to P3), and the two-level prototypes added P4. The changes and fixes are recorded here and in the cells' configuration, and no limit was eased. A finding whose cell or bench is not built yet stays open here and has a row in signoff/pending.
+The plan has had three rounds of review. The first (findings F1 to F9) worked concrete cases with the kit's models before any design work. A second reading of the plan and its specification gave the cases S1 to S5, which were taken into the plan as the changes C1 to C5. A separate review then took those changes on their own, against the plan alone, and worked them at the worst corner (R1 to R8). The gate style chosen after the first cells, an in-cell supply filter, had a review of its own in the same way (P1 to P3), and the two-level prototypes added P4. The loads sized for matching, with the IREF range and the start-up from a mirror, had one too (Q1 to Q6). The changes and fixes are recorded here and in the cells' configuration, and no limit was eased. A finding whose cell or bench is not built yet stays open here and has a row in signoff/pending.
 
 First round
 -----------
@@ -177,7 +177,7 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D3
      - The ripple bench only asked the output to move by 0.1 V, so a cell slowed until it never finished its swing (as the capacitor variants of D1 were) would have passed ripple.
      - medium
-     - The bench toggles every 5 ns at fan-outs of 1, 4 and 8 and prints the share of the static swing that each half period ends with, and the row ripple_transitions holds it at 90 % or more (91.8 % at worst, ss, fan-out 8, -40 C, commit e3136e3). A gate that does not switch at all counts as 0 %, and its ripple is still printed and judged.
+     - The bench toggles at fan-outs of 1, 4 and 8 and prints the share of the static swing that each half period ends with, and the row ripple_transitions holds it at 90 % or more (91.8 % at worst with 5 ns half periods, ss, fan-out 8, -40 C, commit e3136e3; 90.9 % with 6 ns on commit 586dbed, since the loads grew for matching). A gate that does not switch at all counts as 0 %, and its ripple is still printed and judged.
      - Row ripple_transitions, and the bench's test on stand-in cells at 89 and 91 % of the swing.
    * - D4
      - At -40 C the VBP loop of mcml_bias broke into a growing oscillation of about 7.5 ns period once the gates in the ripple bench switched. VBP moved by up to 60 mV, the low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss. The bias bench, whose gates do not switch, did not show it.
@@ -596,6 +596,110 @@ With the filter the driving mcml_buf gates stay at 7.7 % or less in every run (2
      - Open with the two-level cells. Their tails must stay in saturation in every state (stack_headroom at the lower crossing and settled), and the demonstrator's attack rows integrate the current.
      - The two-level cells' rows rest_current per state and stack_headroom, and the demonstrator's attack rows, in signoff/pending.
 
+Mismatch taken apart
+--------------------
+
+`python3 study/mismatch_terms.py` runs the swing and dc_switch benches over signoff's 30 mismatch samples at tt and 25 C on the schematics, once as drawn and once for each group of devices with its mismatch taken away (mm_ok=0 on those devices), outside CI, and writes its table to build/study/mismatch_terms.md. The figures below come from it on the schematics of commit 1038653, before the loads were resized, with the benches as they stood just before commit 586dbed, which differed only in a longer transient in swing.sp and 0.5 mV steps in dc_switch.sp (two runs of the study, 10 variants, about 700 runs). Taking a group's mismatch away also changes the draws of every device after it, so each figure moves by sampling alone as well, by about 0.3 points in sigma.
+
+.. list-table:: Mismatch rows at tt and 25 C, 30 samples (mean, sigma and worst; values over the limit)
+   :header-rows: 1
+
+   * - without mismatch in
+     - balance (%)
+     - resting current less I_cell (% of I_tail)
+     - swing margin (mV)
+   * - nothing (as drawn)
+     - 4.6, 3.5, 14.7; 3 of 30
+     - 1.40, 1.07, 3.48; 8 of 60
+     - 98, 25, 36
+   * - loads MLA, MLB
+     - 0.8, 0.6, 2.2; 0
+     - 1.28, 0.86, 3.47; 2
+     - 99, 21, 41
+   * - pair MA, MB
+     - 4.4, 3.3, 13.9; 3
+     - 1.24, 0.83, 3.36; 2
+     - 98, 23, 51
+   * - tail MT
+     - 4.3, 3.8, 14.4; 3
+     - 1.15, 0.80, 3.20; 2
+     - 99, 26, 39
+   * - filter MF, MC1, MC2
+     - 4.4, 3.4, 15.0; 2
+     - 1.27, 0.92, 3.31; 4
+     - 100, 25, 38
+   * - all of mcml_bias
+     - 4.4, 2.9, 9.2; 0
+     - 0.59, 0.48, 2.01; 0
+     - 99, 21, 55
+   * - mcml_bias's mirror MNT, MNP, MNR, MNC
+     - 4.4, 3.2, 13.7; 2
+     - 0.70, 0.50, 1.75; 0
+     - 103, 38, 36
+   * - mcml_bias's replica MRF, MRL, MRP, MRT
+     - 4.3, 3.4, 12.8; 3
+     - 1.34, 1.04, 3.69; 6
+     - 99, 26, 54
+   * - mcml_bias's amplifier MO1 to MO9, MCB
+     - 4.4, 3.5, 16.1; 2
+     - 1.21, 1.06, 3.86; 5
+     - 98, 26, 43
+   * - mcml_bias's swing reference MS1, MS2
+     - 4.5, 3.8, 14.2; 3
+     - 1.28, 0.86, 3.49; 2
+     - 99, 29, 6
+
+Balance is the loads' alone: without their mismatch its sigma falls from 3.5 to 0.6 points. The loads run close to the edge of triode at tt (0.30 V across a load whose overdrive is about 0.4 V), so a threshold offset moves a low level two to four times as much as it would in deep triode. The resting current is mostly the bias cell's mirror, in which the diode MNT (3.05 um by 3 um) sets VBN for every tail in the row, and then each cell's own tail. MNT's area is tied to the tail's by the 2:1 current ratio at equal length, because a longer MNT changes the ratio with temperature (a 6.1 um by 6 um MNT left the tails at 17.4 to 18.7 uA at tt). The swing margin held in every variant. Its least value, 6 mV, came in the variant without the swing reference's mismatch, a draw of the pair's offset, not a term of the reference.
+
+The loads were therefore resized to 2 um by 0.83 um, the same W/L with 2.8 times the gate area, in mcml_buf and in the replica load MRL. A finger of 1.2 um would not fit the bias cell's PMOS row, whose routing channel below the row keeps the fingers to 1 um. On the extraction, with the benches of commit 586dbed, the worst balance of the 30 samples fell from 11.9 % (1 of 30 over 10 %, mean 3.8 %) with the loads of commit 1038653 to 7.8 % (mean 2.9 %). The cost is delay, because a triode load puts about half its channel capacitance on its drain: at fan-out 4, tt and 25 C the schematic went from 156 to 202 ps and the extraction from 285 to 326 ps, at fan-out 1 the extraction from 133 to 177 ps. mcml_buf keeps its 60 sites, and mcml_bias grows by one site. The output at fan-out 8, ss and -40 C then ended a 5 ns half period of the ripple bench at 87.4 % of its swing (extraction), so the bench now toggles every 6 ns, which the plan's rule for the half period asks for. The resting current was left as drawn and its rows stay open.
+
+Review of the matching and IREF change
+--------------------------------------
+
+The resized loads, the IREF range of 9 to 11 uA, the start-up from a mirror, the 6 ns half period and the mismatch rows were reviewed against the plan alone, with the schematics and testbenches of the review's own, at tt, ss (-40 and 125 C) and ff (-40 C). It ran no extracted netlist, no ripple bench and no mismatch at ff or at the ends of the IREF range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - Q1
+     - At ss and -40 C the loads leave triode at every IREF: the on load's drain voltage exceeds its saturation voltage by 38, 28 and 18 mV at 9, 10 and 11 uA, and MRL does the same. Under 30 mismatch samples balance then has a sigma of 8.9 points and reaches 21.5 % (6 of 30 over 10 %), and 9 of 30 with the old loads (schematic). On the extraction of commit 586dbed it reaches 16.4 %, 9 of 30 over 10 %.
+     - high
+     - Open. Keep the loads' saturation voltage 30 mV above the swing at ss and -40 C, either by a swing reference that rises less in the cold (0.310 V at 125 C, 0.337 V at -40 C) or by more overdrive, within the OTA's range (Q2).
+     - Rows balance_mismatch_cold and rest_current_mismatch_cold (ss, -40 C, 30 samples), in signoff/pending.
+   * - Q2
+     - At ss and 125 C the OTA's output device MO9 sits 39 and 79 mV below its saturation voltage at 10 and 11 uA (VBP 0.129 and 0.094 V). The replica's low level misses the reference by 12.6 and 22.9 mV, so the swing runs above it.
+     - medium
+     - Open. Four times wider MO8 and MO9 cut the swing's excess only from 13.2 to 8.4 mV at 10 uA and from 24.1 to 17.4 mV at 11 uA on the schematic (`signoff sim ... bias --schematic`), so they were not built.
+     - bias:ota_range in signoff/pending. The swing rows hold at both ends of the IREF range.
+   * - Q3
+     - At 11 uA, ss and 125 C the tail's margin over its saturation voltage was 11 mV settled on the review's schematic, and in a fan-out 8 transient it fell to 3.9 mV in the cell and -6.2 mV in a load gate at the inputs' crossing.
+     - medium
+     - Partly covered. On the extraction the settled margin at 11 uA is 49 mV (swing bench), and stack_headroom now runs at 9, 10 and 11 uA. The margin at the crossing is not measured for mcml_buf.
+     - stack_headroom at both ends of the IREF range; spec:stack_headroom:crossing in signoff/pending.
+   * - Q4
+     - The tails follow IREF (18.13, 20.06 and 21.99 uA at tt for 9, 10 and 11 uA), so against a fixed I_cell of 20 uA the resting current is off by 9 to 10 % at the ends of the range, and the tail reaches 17.73 uA (ss, -40 C, 9 uA) and 22.78 uA (ff, -40 C, 11 uA).
+     - high
+     - Fixed in the manual: I_tail and I_cell are stated at IREF = 10 uA and scale with IREF, and the rows rest_current and tail_current are judged there. The ripple of a block is taken against the sum of its cells' I_cell at the IREF that it is given.
+     - rest_current and tail_current at 10 uA.
+   * - Q5
+     - The resting current misses 3 % in 4 of 30 samples at tt (3.3 % at worst; 3.9 % over 40 samples), 2 of 30 at ss and 125 C and 4 of 30 at ss and -40 C (-5.9 %). The MT and MNT mirror alone gives a sigma of 1.1 points.
+     - medium
+     - Open. Four times the area of MT and MNT, with MNT's drain voltage matched to the tail's (0.41 against 0.52 V), which adds capacitance on VBN and slows start-up.
+     - rest_current_mismatch and rest_current_mismatch_cold, in signoff/pending.
+   * - Q6
+     - At start-up MCB and the loads' gates pull VBP to 0.96 to 1.20 V, and the OTA that brings it back is biased from VBN, which IREF charges slowly into about 930 um2 of tail gates. After a 10 ns ramp the swing stays under 10 % of its final value for 100 to 350 ns and then peaks at 0.94 to 1.21 V. The swing is within its band 290 to 463 ns after VDD reaches 90 %, 40 % later than with the old loads at ss and -40 C. No state stuck.
+     - medium
+     - Open. Pull VBP down while VBN is low, and state the power-up time.
+     - The bias bench prints the first valid data and the overshoot, and the bias row holds the settling within 1000 ns at both ends of the IREF range; bias:startup_overshoot in signoff/pending.
+
+Cases that showed no fault: a 6 ns half period takes the output at fan-out 8, ss and -40 C to 94.5 to 97.1 % of its swing on the schematic (94.4 % at 5 ns there, 87.4 % at 5 ns on the extraction); balance at tt reached 9.3 % at worst over the review's 30 samples (sigma 3.8 points against 5.9 with the old loads) and 6.1 % at ss and 125 C; the loads stay in triode at tt, ss and 125 C and ff and -40 C by 24 mV or more; the OTA keeps control at ss and -40 C and at ff and -40 C; a driven gate's swing matches the replica within 1 mV; and with the inputs crossing the tail keeps 82 mV or more at -40 C.
+
 Review after the first cells
 ----------------------------
 
@@ -622,13 +726,13 @@ The plan's review of the first two cells (G1 to G10) is repeated here with what 
      - Partly covered. The redrawn cell is 8 % faster, and the rest is traced to the template's pin pairs (D5). The datasheet's delay columns come with the timing views.
    * - G5
      - Balance and resting current miss under mismatch, and the swing bench voids a mismatch sample.
-     - Open, in signoff/pending.
+     - Partly covered. The benches' probe copies carry the copied device's own current without mismatch of their own, so no sample is voided (tests on a stand-in tail 10 % narrower and wider than the copy). The rows balance_mismatch, rest_current_mismatch and swing_margin_mismatch judge every one of 30 samples at tt, and the cold rows at ss and -40 C. Balance holds at tt (7.8 % at worst) since the loads grew (Mismatch taken apart). The resting current at tt (3.17 %) and both cold rows (Q1, Q5) stand in signoff/pending.
    * - G6
      - IREF has no stated range, and start-up was shown only with an ideal IREF.
-     - Open, in signoff/pending.
+     - Covered for the range and the start-up. The manual states 9 to 11 uA, and the bias row, swing_margin, swing_headroom and stack_headroom run at both ends at tt and ss. The bias bench also starts from a PMOS mirror on the rising VDD over ramps of 10 ns and 1 us, and prints the first valid data and the overshoot. The VBP hand check holds the upper end to the load's triode equation. The overshoot itself is open (Q6), and the OTA's range at ss and 125 C (Q2).
    * - G7
      - The bench tests are skipped where ngspice is missing.
-     - Open. The new bench tests follow the existing skip, which is still to be removed.
+     - Covered. The bench tests fail when ngspice or the kit's models are missing, and `make` sets up its own Python environment, so `make test` on a fresh clone needs no step before it.
    * - G8
      - The held-tail candidate fails on the extracted cell.
      - Closed. The held tail was measured again on the redrawn extraction (Gate style): it met at most 6 of 13 points and ended its half periods short of 90 % of the swing, so it was not chosen.

@@ -17,15 +17,15 @@ Every logic signal is a pair of wires, X and X_N. Logic 1 puts X at the high lev
    * - supply
      - VDD
      - 1.20 V typical (tt, 25 C), 1.08 V slow (ss, 125 C)
-   * - tail current of a unit gate
-     - I_tail
-     - 20 uA, 18 to 22 uA at every corner and temperature
    * - reference current into mcml_bias
      - IREF
-     - 10 uA, one source for each mcml_bias
+     - 10 uA within 10 % (9 to 11 uA), one source for each mcml_bias
+   * - tail current of a unit gate
+     - I_tail
+     - 2 x IREF, so 20 uA at IREF = 10 uA, and then 18 to 22 uA at every corner and temperature
    * - stated supply current of a cell
      - I_cell
-     - sum of the cell's tails and level-shifter sources, a design value per cell
+     - sum of the cell's tails and level-shifter sources, a design value per cell at IREF = 10 uA that scales with IREF
    * - differential swing
      - V_sw
      - about 0.30 V, held by the replica loop in mcml_bias
@@ -161,7 +161,7 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
      - capacitor on IREF
    * - MRL, MRP, MRT
      - as mcml_buf's MLA, MA, MT
-     - 1.2 / 0.5, 2; 1.8 / 0.13, 4; 6 / 3, 2
+     - 2 / 0.83, 2; 1.8 / 0.13, 4; 6 / 3, 2
      - replica half-gate
    * - MRF
      - as mcml_buf's MF
@@ -234,7 +234,7 @@ mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
      - differential pair
    * - MLA, MLB
      - sg13_lv_pmos
-     - 1.2 / 0.5, 2
+     - 2 / 0.83, 2
      - triode loads on VBP, sources on VDDF
    * - MF
      - sg13_lv_pmos
@@ -245,16 +245,16 @@ mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
      - 12 / 3, 3 each
      - filter capacitor, gate on VDDF
 
-The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads stay in triode at ss and -40 C. With the filter's drop on their sources VBP comes down to 0.12 V at ss and 125 C (mcml_bias figures).
+The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads are sized for matching (see Mismatch), with the W/L that the swing needs and 2.8 times the gate area of the first cut (1.2 um by 0.5 um). They stay in triode at tt, at ss and 125 C and at ff and -40 C. At ss and -40 C the on load's drain voltage exceeds its saturation voltage by 18 to 38 mV over the IREF range (design review Q1), which the matched rows do not see but the mismatch rows do. With the filter's drop on their sources VBP comes down to 0.13 V at ss and 125 C (mcml_bias figures).
 
-The layout is drawn for speed, because the wiring on the outputs and on the driven inputs sets most of the delay. The pair devices have four fingers of 0.45 um, the tallest that fits between the tail's poly and the NWell, so each gate bar is short. The sources face the middle and meet the tail's drain column through one strip under the pairs. Each load sits directly above its own pair, and a short Metal1 strip over the pair's gate bar joins its two drain columns to the load. The inputs take the two middle tracks, with the gate contacts under the pins. Y lands on its strip from track 12. Y_N reaches track 13 through one Metal2 run above the input pins' ends, so Y_N carries about 0.3 fF more wire than Y and the two outputs no longer run side by side. The rest of the coupling between Y and Y_N is that of the two pins, which the template places on adjacent tracks.
+The layout is drawn for speed, because the wiring on the outputs and on the driven inputs sets most of the delay. The pair devices have four fingers of 0.45 um, the tallest that fits between the tail's poly and the NWell, so each gate bar is short. The sources face the middle and meet the tail's drain column through one strip under the pairs. The loads sit side by side over the pairs, each 0.3 um from the middle so that its poly clears the input contacts, and a Metal1 strip over each pair's gate bar joins the pair's two drain columns and reaches out under its load's drain. Each load takes its gate contact over its inner finger. The inputs take the two middle tracks, with the gate contacts under the pins. Y lands on its strip from track 12. Y_N reaches track 13 through one Metal2 run above the input pins' ends, so Y_N carries about 0.3 fF more wire than Y and the two outputs no longer run side by side. The rest of the coupling between Y and Y_N is that of the two pins, which the template places on adjacent tracks.
 
 The filter capacitor is drawn in two halves of three fingers, 4 um wide and 3 um long, one on each side of the tail, so the inputs keep the two middle tracks. Each half has its gates joined on top and taken up to a Metal2 bus at y = 6.20 um, which runs between the Y_N run and the VBP stacks and collects the loads' sources. MF sits in the NWell over the right half, with its source bridged to the VDD straps and its gate taken down to the capacitor's outer VSS column. The core of tail, pairs and loads takes 18 sites and each half of the capacitor 21, so the cell is 60 sites wide.
 
 Figures
 -------
 
-The figures below come from `make signoff` on commit f925ed7 (last line SIGNOFF OPEN, with toggle_rate and the Verilog model open), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin. Rows without a temperature sweep run at 25 C at tt and 125 C at ss only, and the table says so.
+The figures below come from `make signoff` on commit 586dbed (last line SIGNOFF OPEN, with the Verilog model, toggle_rate and three mismatch rows open), on the netlists that signoff extracts from the layouts, with the kit's models at tt (1.20 V) and ss (1.08 V). The cells take VBN and VBP from an mcml_bias fed by a 10 uA IREF source in every bench. In the swing bench that source is a PMOS mirror on VDD (4 um by 2 um), so the tail and resting currents include the bias cell's compliance at its IREF pin. Rows without a temperature sweep run at 25 C at tt and 125 C at ss only, and the table says so. IREF is 10 uA unless a figure names another value.
 
 .. list-table:: mcml_buf
    :header-rows: 1
@@ -270,9 +270,9 @@ The figures below come from `make signoff` on commit f925ed7 (last line SIGNOFF 
      - 0.318
      - 0.306
      - 0.285
-     - 0.345
+     - 0.344
      - 0.336
-     - 0.324
+     - 0.323
    * - V_sw,min (V)
      - 0.188
      - 0.207
@@ -289,18 +289,18 @@ The figures below come from `make signoff` on commit f925ed7 (last line SIGNOFF 
      - 0.460
    * - swing margin (V)
      - 0.130
-     - 0.099
-     - 0.040
-     - 0.169
-     - 0.141
-     - 0.091
+     - 0.098
+     - 0.039
+     - 0.168
+     - 0.140
+     - 0.090
    * - swing headroom (V)
      - 0.203
      - 0.174
      - 0.121
-     - 0.223
+     - 0.224
      - 0.194
-     - 0.136
+     - 0.137
    * - tail current (uA)
      - 20.08
      - 20.12
@@ -337,16 +337,16 @@ The figures below come from `make signoff` on commit f925ed7 (last line SIGNOFF 
      - 53.7
      - 57.6
    * - time constant of the supply filter (ns)
-     - 1.76
-     - 1.89
-     - 2.02
-     - 2.45
-     - 2.60
-     - 2.73
+     - 1.81
+     - 1.94
+     - 2.07
+     - 2.51
+     - 2.68
+     - 2.79
 
-The swing bench steps the cell's own VDD by 10 mV after both static states and takes the filter's time constant as the time for VDDF to cover 63 % of its step. The tail's headroom at ss is 47 to 54 mV less than without the filter, close to the filter's drop.
+The swing bench steps the cell's own VDD by 10 mV after both static states and takes the filter's time constant as the time for VDDF to cover 63 % of its step. The tail's headroom at ss is 47 to 54 mV less than without the filter, close to the filter's drop. At the ends of the IREF range it is 0.099 V (9 uA) and 0.049 V (11 uA) at ss and 125 C, and the swing margin and headroom stay within 4 mV of the figures above at both ends. The cell's drop and the replica's in mcml_bias differ by 0.1 mV at most when matched.
 
-The ripple bench drives the cell from an mcml_buf that drives nothing else and loads each output with 1, 4 or 8 mcml_buf inputs, as one instance with a multiplier. The inputs toggle every 5 ns, and the first period is left out. Ripple is the peak of the cell's own VDD current above and below I_cell (20 uA), over I_tail, and both peaks are judged. The peaks below I_cell at ss include the resting current's offset of 1.8 to 2.1 %.
+The ripple bench drives the cell from an mcml_buf that drives nothing else and loads each output with 1, 4 or 8 mcml_buf inputs, as one instance with a multiplier. The inputs toggle every 6 ns, and the first period is left out. Ripple is the peak of the cell's own VDD current above and below I_cell (20 uA), over I_tail, and both peaks are judged. The peaks below I_cell at ss include the resting current's offset of 1.8 to 2.1 %.
 
 .. list-table:: mcml_buf ripple (% of I_tail)
    :header-rows: 1
@@ -359,58 +359,58 @@ The ripple bench drives the cell from an mcml_buf that drives nothing else and l
      - ss 25 C
      - ss 125 C
    * - fan-out 1, above I_cell
-     - 1.1
-     - 1.2
      - 1.4
-     - 0.8
-     - 0.8
-     - 0.8
+     - 1.4
+     - 1.6
+     - 0.5
+     - 0.5
+     - 0.6
    * - fan-out 1, below I_cell
-     - 2.2
-     - 1.7
-     - 0.9
+     - 2.7
+     - 2.4
+     - 1.6
+     - 5.2
+     - 5.0
      - 4.6
-     - 4.2
-     - 3.7
    * - fan-out 4, above I_cell
      - 2.4
-     - 2.2
+     - 2.3
      - 2.1
+     - 0.2
      - 0.1
      - 0.0
-     - 0.1
    * - fan-out 4, below I_cell
+     - 1.8
      - 1.4
-     - 0.9
-     - 0.2
-     - 3.6
-     - 3.3
-     - 2.9
+     - 0.7
+     - 4.1
+     - 3.8
+     - 3.5
    * - fan-out 8, above I_cell
      - 3.1
      - 3.0
-     - 2.8
+     - 2.7
+     - 0.6
      - 0.5
      - 0.4
-     - 0.4
    * - fan-out 8, below I_cell
-     - 1.8
-     - 1.2
-     - 0.3
+     - 1.9
+     - 1.4
+     - 0.6
+     - 4.0
      - 3.7
-     - 3.4
-     - 2.9
+     - 3.3
    * - swing at the end of each half period, fan-out 8 (% of static)
-     - 93.7
-     - 96.8
-     - 99.1
-     - 90.6
      - 94.1
-     - 97.6
+     - 97.4
+     - 99.4
+     - 90.9
+     - 94.8
+     - 98.3
 
-The ripple limit of 10 % and the stretch goal of 5 % are met at every point, 4.6 % at worst (ss, fan-out 1, -40 C). Without the filter the same bench gave 2.4 to 25.2 % (commit e3136e3). At ff, 1.32 V and -40 C, which the cells' configuration does not run, the same bench on the same netlists gave 8.5 % above I_cell at fan-out 8. The swing at the end of each half period is 97.6 % or more at fan-out 1 and 4, and 90.6 % at worst at fan-out 8 (ss, -40 C), against a limit of 90 %.
+The ripple limit of 10 % is met at every point, 5.2 % at worst (ss, fan-out 1, -40 C), which is also the one point that misses the stretch goal of 5 %. It was 4.6 % before the loads grew for matching. Without the filter the same bench gave 2.4 to 25.2 % (commit e3136e3, 5 ns half periods). At ff, 1.32 V and -40 C, which the cells' configuration does not run, the bench on the netlists of commit f925ed7 gave 8.5 % above I_cell at fan-out 8, and that point was not run again. The swing at the end of each half period is 97.3 % or more at fan-out 1 and 4, and 90.9 % at worst at fan-out 8 (ss, -40 C), against a limit of 90 %.
 
-The delay runs from the crossing of the driver's outputs to the crossing of the cell's outputs. The table gives the slower of the two edges, which differ by 11 ps at most. The schematic runs are `signoff sim signoff/mcml.toml ripple --schematic --at fanout=4` on the same commit.
+The delay runs from the crossing of the driver's outputs to the crossing of the cell's outputs. The table gives the slower of the two edges, which differ by 11 ps at most. The schematic runs are `signoff sim signoff/mcml.toml ripple --schematic --at fanout=1,4` on the same commit.
 
 .. list-table:: mcml_buf delay (ps)
    :header-rows: 1
@@ -423,62 +423,97 @@ The delay runs from the crossing of the driver's outputs to the crossing of the 
      - ss 25 C
      - ss 125 C
    * - fan-out 1, extracted
-     - 131
-     - 133
-     - 135
-     - 132
-     - 136
-     - 142
+     - 174
+     - 178
+     - 183
+     - 175
+     - 182
+     - 191
    * - fan-out 4, extracted
-     - 289
-     - 285
-     - 281
-     - 300
-     - 300
-     - 302
+     - 326
+     - 326
+     - 327
+     - 335
+     - 340
+     - 347
    * - fan-out 4, schematic
-     - 159
-     - 156
-     - 153
-     - 162
-     - 161
-     - 161
+     - 202
+     - 202
+     - 203
+     - 203
+     - 205
+     - 210
    * - fan-out 8, extracted
-     - 503
-     - 498
-     - 484
-     - 524
-     - 528
-     - 528
+     - 535
+     - 535
+     - 526
+     - 553
+     - 562
+     - 569
 
-The filter does not change the delay: the drawn cell takes 285 ps at fan-out 4, tt and 25 C, against 284 ps before it. The extracted cell is 1.83 times slower than its schematic at tt and 1.88 times at ss, against a target of 1.3. The Metal2 pins alone, two adjacent pairs over the whole pin span as the template places them, make 221 ps at tt and 233 ps at ss (design review D5).
+The loads sized for matching cost delay, because a triode load puts about half of its channel capacitance on its drain. At fan-out 4, tt and 25 C the extracted cell went from 285 to 326 ps and its schematic from 156 to 202 ps, and at fan-out 1 the extracted cell from 133 to 178 ps (commit f925ed7 against 586dbed). The filter itself did not change the delay. The extracted cell is 1.62 times slower than its schematic at tt and 1.65 times at ss, against a target of 1.3. Before the loads grew, the Metal2 pins alone, two adjacent pairs over the whole pin span as the template places them, made 221 ps at tt and 233 ps at ss (design review D5).
 
-.. list-table:: mcml_bias
+.. list-table:: mcml_bias, IREF ideal from t = 0 and a 10 ns ramp
    :header-rows: 1
 
    * - figure
-     - tt 25 C
-     - ss 125 C
+     - tt 25 C, 9 uA
+     - tt 25 C, 10 uA
+     - tt 25 C, 11 uA
+     - ss 125 C, 9 uA
+     - ss 125 C, 10 uA
+     - ss 125 C, 11 uA
    * - VBN (V)
+     - 0.442
      - 0.455
+     - 0.467
+     - 0.485
      - 0.504
+     - 0.521
    * - VBP (V)
-     - 0.335
-     - 0.122
+     - 0.375
+     - 0.345
+     - 0.315
+     - 0.168
+     - 0.129
+     - 0.094
    * - swing reference (V)
+     - 0.304
      - 0.308
+     - 0.311
+     - 0.306
      - 0.310
-   * - settling after power-up (ns)
-     - 194
-     - 495
+     - 0.314
+   * - swing of a driven gate (V)
+     - 0.301
+     - 0.306
+     - 0.310
+     - 0.314
+     - 0.323
+     - 0.338
+   * - settling from VDD at 90 % (ns)
+     - 653
+     - 634
+     - 619
+     - 807
+     - 785
+     - 768
    * - settling after a 10 % step of IREF (ns)
-     - 207
-     - 389
+     - 214
+     - 218
+     - 231
+     - 385
+     - 396
+     - 419
    * - settling after a 5 % step of VDD (ns)
-     - 28
-     - 114
+     - 39
+     - 39
+     - 39
+     - 94
+     - 117
+     - 95
 
-Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. A signal that never leaves its band counts as settled at once. The limit is 1000 ns. The swing reference is now taken from the replica's inner supply. VBP sits 46 to 69 mV lower than without the filter, because the loads' sources sit lower by the filter's drop, and at ss and 125 C it is 0.12 V, where the OTA's output device MO9 works in triode. The swing still follows the reference there (0.323 V against 0.310 V).
+Settling is counted until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. It runs from VDD at 90 % for power-up and from each step's instant, and a signal that never leaves its band counts as settled at once. The IREF step goes towards the middle of the range (9 to 9.9, 10 to 11 and 11 to 9.9 uA). The limit is 1000 ns, and with IREF from the mirror the slowest case is 874 ns (ss, 9 uA, 10 ns ramp). Power-up settles later than on commit f925ed7 (194 and 495 ns then, against 634 and 785 ns now at 10 uA): the settled value is now read at 2.99 us instead of 1.99 us, and the larger loads put 2.8 times the gate area on VBP. With the loads of commit f925ed7 the present bench gives 409 and 735 ns. VBP sits 46 to 69 mV lower than without the filter, because the loads' sources sit lower by the filter's drop. At ss and 125 C the OTA's output device MO9 works in triode, so the swing of a driven gate runs 13 mV above its reference at 10 uA and 24 mV at 11 uA (design review Q2). The swing rows still hold there.
 
 .. list-table:: Area
    :header-rows: 1
@@ -492,14 +527,72 @@ Settling is counted from the event until VBN stays within 2 mV, VBP within 5 mV 
      - 28.80 x 7.56
      - 217.7
    * - mcml_bias
-     - 139
-     - 66.72 x 7.56
-     - 504.4
+     - 96
+     - 46.08 x 7.56
+     - 348.4
 
-signoff's area figure takes the outer halves of the rails as well (230.4 and 533.8 um2). The filter takes 42 of mcml_buf's 60 sites.
+signoff's area figure takes the outer halves of the rails as well (230.4 and 368.6 um2). The filter takes 42 of mcml_buf's 60 sites. The larger loads fit mcml_buf's 60 sites and add one site to mcml_bias.
 
-Three hand checks run after each sign-off run. The V_sw,min check compares the swept 0.207 V at tt and 25 C with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.138 V, so the square law puts the 98 % point at 1.2 x 0.138 = 0.166 V, a ratio of 1.25. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
+Four hand checks run after each sign-off run. The V_sw,min check compares the swept 0.207 V at tt and 25 C, the input that steers 98 % of the tail to one side, with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.138 V, so the square law puts the 98 % point at 1.2 x 0.138 = 0.166 V, a ratio of 1.25. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
 
-The filter check (`python3 -m snic.filtercheck`) takes the swing run at tt and 25 C and compares the filter's time constant with R x C by hand. R is the drop at rest over the cell's resting current, and C is the gate oxide capacitance of the capacitor devices on VDDF in the schematic (2.24 nm of oxide, 15.41 fF/um2, over 72 um2). On commit f925ed7 that is 39.4 mV / 20.12 uA x 1.11 pF = 2.17 ns against 1.89 ns simulated, a ratio of 0.87. The check fails outside 1 / 1.4 to 1.4, so a missing half of the capacitor, or a filter PMOS of twice the width, is caught.
+The filter check (`python3 -m snic.filtercheck`) takes the swing run at tt and 25 C and compares the filter's time constant with R x C by hand. R is the drop at rest over the cell's resting current, and C is the gate oxide capacitance of the capacitor devices on VDDF in the schematic (2.24 nm of oxide, 15.41 fF/um2, over 72 um2). On commit 586dbed that is 39.4 mV / 20.12 uA x 1.11 pF = 2.17 ns against 1.94 ns simulated, a ratio of 0.89. The check fails outside 1 / 1.4 to 1.4, so a missing half of the capacitor, or a filter PMOS of twice the width, is caught.
 
-The delay check (`python3 -m snic.delaycheck`) takes the ripple run at tt, 25 C and fan-out 4 and compares its slower edge with 0.69 x (V_sw / I_tail) x C_load. C_load is read from the netlist that the run simulated: the wire capacitance on Y, with the coupling to Y_N counted twice, and for each load the wire capacitance on A, with the coupling to A_N counted twice, plus the gate oxide capacitance of one pair device (2.24 nm of oxide over 1.8 um by 0.13 um). On commit f925ed7 that is 0.69 x 0.304 V / 20 uA x 25.34 fF = 267.3 ps against 285.1 ps simulated, a ratio of 1.07. The check fails outside 1 / 1.3 to 1.3. It leaves out the cell's own drain capacitance, so it holds at fan-out 4 and 8 (1.00 at fan-out 8) and reads 1.57 at fan-out 1.
+The delay check (`python3 -m snic.delaycheck`) takes the ripple run at tt, 25 C and fan-out 4 and compares its slower edge with 0.69 x (V_sw / I_tail) x C_load. C_load is read from the netlist that the run simulated: the wire capacitance on Y, with the coupling to Y_N counted twice, and for each load the wire capacitance on A, with the coupling to A_N counted twice, plus the gate oxide capacitance of one pair device (2.24 nm of oxide over 1.8 um by 0.13 um). On commit 586dbed that is 0.69 x 0.303 V / 20 uA x 25.33 fF = 266.3 ps against 326.2 ps simulated, a ratio of 1.22. The check fails outside 1 / 1.3 to 1.3. It leaves out the cell's own drain and load capacitance, which the larger loads raised, so it holds at fan-out 4 and 8 (1.07 at fan-out 8) and reads 2.11 at fan-out 1.
+
+The VBP check (`python3 -m snic.vbpcheck`) takes the bias run at tt, 25 C and the upper end of the IREF range (11 uA) and puts the driven gate's tail current through one load by the triode equation, I = beta (V_SG - V_T - V_SD / 2) V_SD, with V_SD the swing and the source on the gate's VDDF. Beta and V_T come from two operating points of the load device alone (2 um by 0.83 um) at V_SG of 0.7 and 1.0 V with the same V_SD, on the kit's tt models. On commit 586dbed that gives beta = 230.2 uA/V2 and V_T = 0.378 V, so 22.01 uA across 0.310 V needs VBP = 0.3157 V, against 0.3154 V simulated. The check fails beyond 15 mV, so a factor of 2 in the tail current (0.31 V of gate drive) or VBP taken from the wrong rail is caught.
+
+Reference current and start-up
+------------------------------
+
+The library works with IREF from 9 to 11 uA (10 uA within 10 %). Every tail follows IREF one to one, so I_tail is 2 x IREF and a cell's I_cell scales with IREF. The figures that name a current (I_tail, I_cell, the resting current and the ripple) are stated at 10 uA, where the rows rest_current and tail_current are judged. At the ends of the range the bias row, swing_margin, swing_headroom and stack_headroom run as well, at tt and ss, and all hold (tables above). At 11 uA, ss and -40 C VBP is 0.172 V, and at 11 uA, ss and 125 C it is 0.094 V, where the OTA no longer holds the swing exactly to its reference (design review Q2). Outside the range the headroom goes first: at 11 uA, ss and 125 C the tail keeps 49 mV over its saturation voltage settled, and the margin at the inputs' crossing is not measured for mcml_buf (design review Q3).
+
+The bias bench starts the row in two ways: with IREF ideal and present from t = 0, and with IREF from a PMOS mirror (two 4 um by 2 um devices) on the same rising VDD, whose input sink needs about 0.1 V as a reference block's NMOS would. VDD ramps from 0 in 10 ns or in 1 us. With a 10 ns ramp the driven gate's output first holds 90 % of its settled swing, with the right sign, 29 to 53 ns after VDD reaches 90 % (tt at 25 C and ss at 125 C, 9 to 11 uA, either IREF). With a 1 us ramp it does so before VDD reaches 90 % at those corners. The swing then overshoots, because VBP starts high and the loads are off while VBN has already come up: it peaks at 2.6 to 4.0 times its settled value and stays above 110 % of it for 40 to 470 ns (tt at 25 C and ss at 125 C, commit 586dbed). A gate's logic value is valid through the overshoot, but its levels are not, so data at MCML levels is ready once the bias row has settled, 874 ns after VDD reaches 90 % at worst. At ss and -40 C (`signoff sim signoff/mcml.toml bias --corner ss,tt --at temp=-40`, same cells) the output first holds 90 % of its swing 337 to 585 ns after VDD reaches 90 % and settling ends by 870 ns. The bench does not run the ff corner.
+
+Mismatch
+--------
+
+The rows balance_mismatch, rest_current_mismatch and swing_margin_mismatch run the swing and dc_switch benches over 30 fixed mismatch samples at tt and 25 C with the kit's mismatch models, and balance_mismatch_cold and rest_current_mismatch_cold do the same at ss and -40 C. Every sample must hold the matched row's limit, because each instance is one draw: its own low levels feed its own fan-out, its own offset adds to its own ripple against the stated I_cell, and a gate that does not steer fails its logic. The probe copies in the benches, which give the tail's and the pair's saturation voltages, carry the copied device's current at its own terminal voltages and have no mismatch of their own, so no sample is voided. The reference's PMOS mirror in the swing bench has no mismatch either, because IREF's own accuracy is the IREF range's business.
+
+.. list-table:: Mismatch rows, 30 samples (commit 586dbed, extracted)
+   :header-rows: 1
+
+   * - row
+     - corner
+     - mean
+     - sigma
+     - worst
+     - over the limit
+   * - balance (%)
+     - tt, 25 C
+     - 2.9
+     - 2.0
+     - 7.8
+     - 0 of 30
+   * - resting current less I_cell (% of I_tail)
+     - tt, 25 C
+     - 1.0
+     - 0.7
+     - 3.17
+     - 2 of 60 values
+   * - swing margin (V)
+     - tt, 25 C
+     - 0.095
+     - 0.020
+     - 0.053
+     - 0 of 60
+   * - balance (%)
+     - ss, -40 C
+     - 7.2
+     - 4.7
+     - 16.4
+     - 9 of 30
+   * - resting current less I_cell (% of I_tail)
+     - ss, -40 C
+     - 2.1
+     - 1.1
+     - 4.15
+     - 15 of 60 values
+
+Sigma is that of the printed figure, which for balance and the resting current is an absolute value. Signed, the tail current sits 0.69 % above 20 uA with a sigma of 1.02 % at tt, and 2.03 % below with a sigma of 1.22 % at ss and -40 C. The resting current is taken in both states, so each sample gives two values. The cell's filter drop differs from the replica's by a sigma of 1.2 mV at tt (2.9 mV at worst) and 1.4 mV at ss and -40 C (3.6 mV at worst).
+
+The loads were sized for the balance row (design review, Mismatch taken apart), which costs delay and VBP settling but no area in mcml_buf. The resting current misses 3 % in one sample at tt and in many at ss and -40 C, where the matched offset is already 2.12 %, and balance misses at ss and -40 C, where the loads come out of triode. Those three rows stand in signoff/pending. With the loads of commit 1038653 the same benches on the extraction gave balance 11.9 % at worst at tt (1 of 30) and a resting current of 2.70 % at worst. The loads do not set the resting current, so the difference in that row is that of the draws, which change with every device of the netlist, and shows how near the limit the row sits.

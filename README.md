@@ -29,6 +29,7 @@ and Python 3.10 or later with its venv module. The first `make` creates a virtua
 | `python3 study/ripple_terms.py` | the ripple study, outside CI: the ripple bench with one element at a time made ideal |
 | `python3 study/gate_style.py --buffer NETLIST` | the gate-style study, outside CI: the ripple bench with each candidate's devices added to an extraction of mcml_buf without a filter |
 | `python3 study/two_level.py --buffer NETLIST` | the two-level prototypes of mcml_and2 and mcml_xor2 behind the filter, outside CI |
+| `python3 study/mismatch_terms.py [GROUP ...]` | the mismatch study, outside CI: the swing and dc_switch benches over signoff's 30 samples on the schematics, with one group of devices at a time without mismatch |
 
 `make test` fails when signoff fails. Each phase prints its wall time and the core-minutes it used.
 
