@@ -5,7 +5,8 @@ swing: static levels, balance and resting current of mcml_buf
 
 vdd vdd 0 {vdd}
 * IREF from a PMOS mirror on VDD, as a reference block delivers it, so that the rows also hold the
-* bias cell's compliance at its IREF pin
+* bias cell's compliance at its IREF pin; the mirror has no mismatch, because IREF's own accuracy
+* belongs to the IREF range
 iref0 ird 0 {iref}
 xird ird ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1 mm_ok=0
 xirm iref ird vdd vdd sg13_lv_pmos w=4u l=2u ng=1 mm_ok=0
@@ -25,7 +26,8 @@ vssdut ssdut 0 0
 xdut d d_n y y_n vbn vbp vddut ssdut mcml_buf
 
 * probe copy of the tail, for VDSAT only: it carries the tail's own current at the tail's own VDS,
-* has no mismatch of its own, and a loop sets its gate, so a mismatch sample moves it with the tail
+* has no mismatch of its own, and a loop sets its gate, so a mismatch sample moves it with the tail;
+* the capacitor keeps that loop from stalling the transient
 fqt 0 qtd vssdut 1
 cqt qtd 0 1p
 bqg qg 0 v = v(vbn) + 0.2 * tanh(5e3 * (v(qtd) - v(xdut.tail)))

@@ -656,7 +656,7 @@ The loads were therefore resized to 2 um by 0.83 um, the same W/L with 2.8 times
 Review of the matching and IREF change
 --------------------------------------
 
-The resized loads, the IREF range of 9 to 11 uA, the start-up from a mirror, the 6 ns half period and the mismatch rows were reviewed against the plan alone, with the schematics and testbenches of the review's own, at tt, ss (-40 and 125 C) and ff (-40 C). It ran no extracted netlist, no ripple bench and no mismatch at ff or at the ends of the IREF range.
+An independent review took the resized loads, the IREF range of 9 to 11 uA, the start-up from a mirror, the 6 ns half period and the mismatch rows against the plan alone. It worked them on the schematics with testbenches of its own at tt, ss (-40 and 125 C) and ff (-40 C). It ran no extracted netlist, no ripple bench and no mismatch at ff or at the ends of the IREF range.
 
 .. list-table::
    :header-rows: 1
