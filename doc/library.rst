@@ -96,7 +96,7 @@ Each cell's layout source, cells/NAME/layout.py, lists its devices with their si
    make views        # build/gds/*.gds and build/lef/*.lef
    make lef-update   # copies the rebuilt abstracts into lef/
 
-`python3 -m snic.layout --abutment mcml_buf mcml_bias` lays the drawn cells into build/gds/abutment.gds: every ordered pair side by side in all four mirror settings, and every pair stacked across a shared VSS rail and a shared VDD rail, mirrored or not, at offsets of 0, 1 and 3 sites (104 placements). The kit's run_drc.py with its main and extra rules (density left out) found no marker in it for the cells of commit f925ed7. The array has no schematic yet, so signoff does not judge it, and the library cell mcml_abut is still to be built.
+`python3 -m snic.layout --abutment mcml_buf mcml_bias` lays the drawn cells into build/gds/abutment.gds: every ordered pair side by side in all four mirror settings, and every pair stacked across a shared VSS rail and a shared VDD rail, mirrored or not, at offsets of 0, 1 and 3 sites (104 placements). The kit's run_drc.py with its main and extra rules (density left out) found no marker in it for the cells of commit 586dbed. The array has no schematic yet, so signoff does not judge it, and the library cell mcml_abut is still to be built.
 
 Cells
 -----
@@ -344,7 +344,7 @@ The figures below come from `make signoff` on commit 586dbed (last line SIGNOFF 
      - 2.68
      - 2.79
 
-The swing bench steps the cell's own VDD by 10 mV after both static states and takes the filter's time constant as the time for VDDF to cover 63 % of its step. The tail's headroom at ss is 47 to 54 mV less than without the filter, close to the filter's drop. At the ends of the IREF range it is 0.099 V (9 uA) and 0.049 V (11 uA) at ss and 125 C, and the swing margin and headroom stay within 4 mV of the figures above at both ends. The cell's drop and the replica's in mcml_bias differ by 0.1 mV at most when matched.
+The swing bench steps the cell's own VDD by 10 mV after both static states and takes the filter's time constant as the time for VDDF to cover 63 % of its step. The tail's headroom at ss is 47 to 54 mV less than without the filter, close to the filter's drop. At the ends of the IREF range it is 0.099 V (9 uA) and 0.049 V (11 uA) at ss and 125 C, and the swing margin and headroom stay within 11 mV of the figures above at both ends, the most at ss and 125 C, where the swing rises with IREF (0.086 to 0.100 V of margin and 0.142 to 0.127 V of headroom from 9 to 11 uA). The cell's drop and the replica's in mcml_bias differ by 0.1 mV at most when matched.
 
 The ripple bench drives the cell from an mcml_buf that drives nothing else and loads each output with 1, 4 or 8 mcml_buf inputs, as one instance with a multiplier. The inputs toggle every 6 ns, and the first period is left out. Ripple is the peak of the cell's own VDD current above and below I_cell (20 uA), over I_tail, and both peaks are judged. The peaks below I_cell at ss include the resting current's offset of 1.8 to 2.1 %.
 
