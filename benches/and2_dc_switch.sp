@@ -7,22 +7,32 @@ vdd vdd 0 {vdd}
 iref vdd iref {iref}
 xbias iref vbn vbp vdd 0 mcml_bias
 
-* swing of a real mcml_and2 driven by mcml_buf gates, with Y high (state 11) and Y low (state 00)
+* swing of a real mcml_and2 driven by mcml_buf gates, with Y high (state 11) from the op and with Y
+* low (state 00) in the walk
 vda da 0 {vdd}
 vda_n da_n 0 0
 xdrva da da_n a0 a0_n vbn vbp vdd 0 mcml_buf
 xdrvb da da_n b0 b0_n vbn vbp vdd 0 mcml_buf
 xdut a0 a0_n b0 b0_n y y_n vbn vbp vdd 0 mcml_and2
+vhigh high_swing 0 0
+bswing mean_swing 0 v = (v(high_swing) + v(y_n) - v(y)) / 2
+
+* one walk for both sweeps
+* the swept gates are independent in dc, so one walk carries both sweeps and is solved from
+* scratch once: twenty points take vdiff from 0 to -0.6 and vs from the swing to 0.05, then both
+* run in steps of 2 mV, vdiff to 0.6 and vs to 0.7
+vwalk walk 0 0
+bdiff dn 0 v = pwl(v(walk), 0, 0, 20, -0.6, 620, 0.6)
+bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 620, 0.7) +
++ pwl(v(walk), 0, 1, 20, 0, 620, 0) * (v(mean_swing) - 0.05)
 
 * sweeps of each level, both drains held at the crossing level and the other level's input held so
 * that the swept pair steers between Y and Y_N; the lower pair is driven unshifted
-vcm cm 0 {vdd}
-vhold hold 0 0
-vdiff dn 0 0
+bcm cm 0 v = v(vdd) - v(mean_swing) / 2
 ep p cm dn 0 0.5
 en p_n cm dn 0 -0.5
-eh high cm hold 0 0.5
-ehn high_n cm hold 0 -0.5
+eh high cm mean_swing 0 0.5
+ehn high_n cm mean_swing 0 -0.5
 vyb ysb cm 0
 vynb ynsb cm 0
 vssb sb 0 0
@@ -33,75 +43,67 @@ vssa sa 0 0
 xswa p p_n high high_n ysa ynsa vbn vbp vdd sa mcml_and2
 
 * on device of the upper pair at the upper edge: gates at VDD, drain at VDD minus the swing
-vs s 0 0.3
 emx_n mx_n vdd s 0 -1
 vmx_y mxy vdd 0
 vmx_yn mxyn mx_n 0
 vssmx smx 0 0
 xmx vdd mx_n vdd mx_n mxy mxyn vbn vbp vdd smx mcml_and2
 
-* probe copy of the upper pair's on device, for VDSAT only, as in the dc_switch bench
+* probe copy of the upper pair's on device, for VDSAT only, as in the dc_switch bench; its loop starts
+* at a thousandth of its gain and is at full gain from the first point of the sweeps on
+bloop_q loop_q 0 v = exp(pwl(v(walk), 0, -6.9, 20, 0, 620, 0))
 eqs qs 0 xmx.s1 0 1
 fq 0 qd vssmx 1
-bqg qg 0 v = v(vdd) + 0.2 * tanh(5e3 * (v(qd) - v(mx_n)))
+bqg qg 0 v = v(vdd) + 0.2 * tanh(5e3 * v(loop_q) * (v(qd) - v(mx_n)))
 xq qd qg qs 0 sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} mm_ok=0
 
 .control
 set num_threads=1
 save all @n.xq.nsg13_lv_nmos[vdss]
 
-* swing with Y high, then with Y low
+* swing with Y high, then the walk with Y low
 op
-let swing = v(y) - v(y_n)
+let swing_high = v(y) - v(y_n)
 let supply = v(vdd)
-set swing_high = $&swing
+alter vhigh dc = swing_high
 alter vda dc = 0
-alter vda_n dc = $&supply
-op
-let swing = v(y_n) - v(y)
-set swing_low = $&swing
-let swing = ($swing_high + $swing_low) / 2
-let level = v(vdd) - swing / 2
-alter vcm dc = $&level
-alter vhold dc = $&swing
-alter vs dc = $&swing
+alter vda_n dc = supply
+dc vwalk 0 620 1
+
+let swing_high = v(high_swing)[0]
+let swing_low = v(y_n)[0] - v(y)[0]
+let swing = (swing_high + swing_low) / 2
 print swing
 
 * input of each level that steers 98 % of the tail to either side
-dc vdiff -0.6 0.6 2m
 let steer_b = (i(vyb) - i(vynb)) / i(vssb)
 let steer_a = (i(vya) - i(vyna)) / i(vssa)
-meas dc vsw_up_b when steer_b=0.96
-meas dc vsw_down_b when steer_b=-0.96
-meas dc vsw_up_a when steer_a=0.96
-meas dc vsw_down_a when steer_a=-0.96
-set vsw_up_b_value = $&vsw_up_b
-set vsw_down_b_value = $&vsw_down_b
-set vsw_up_a_value = $&vsw_up_a
-set vsw_down_a_value = $&vsw_down_a
+meas dc vsw_up_b find v(dn) when steer_b=0.96 from=20 to=620
+meas dc vsw_down_b find v(dn) when steer_b=-0.96 from=20 to=620
+meas dc vsw_up_a find v(dn) when steer_a=0.96 from=20 to=620
+meas dc vsw_down_a find v(dn) when steer_a=-0.96 from=20 to=620
 
-dc vs 0.05 0.7 2m
 let vds_on = v(mx_n) - v(xmx.s1)
 let headroom = vds_on - @n.xq.nsg13_lv_nmos[vdss]
 let copy_off = abs(v(qd) - v(mx_n))
-meas dc vsw_max when headroom=0
-meas dc copy_at_max find copy_off when headroom=0
+meas dc vsw_max find v(s) when headroom=0 from=20 to=345
+meas dc copy_at_max find copy_off when headroom=0 from=20 to=345
 
 * each level in each state against the input that steers that way, and each state against the upper bound
 if copy_at_max gt 1m
   echo "error: the on-device probe copy did not settle on the tail current at the upper edge"
 else
-  let swing_margin = $swing_high - $vsw_up_b_value
+  let swing_margin = swing_high - vsw_up_b
   print swing_margin
-  let swing_margin = $swing_low + $vsw_down_b_value
+  let swing_margin = swing_low + vsw_down_b
   print swing_margin
-  let swing_margin = $swing_high - $vsw_up_a_value
+  let swing_margin = swing_high - vsw_up_a
   print swing_margin
-  let swing_margin = $swing_low + $vsw_down_a_value
+  let swing_margin = swing_low + vsw_down_a
   print swing_margin
-  let swing_headroom = vsw_max - $swing_high
+  let swing_headroom = vsw_max - swing_high
   print swing_headroom
-  let swing_headroom = vsw_max - $swing_low
+  let swing_headroom = vsw_max - swing_low
   print swing_headroom
 end
 .endc

@@ -27,7 +27,7 @@ let static_swing = v(y) - v(y_n)
 set static_value = $&static_swing
 
 * the first period is left out; the next two are measured
-tran 10p 38n 0 10p
+tran 10p 38n 0 20p
 let icell = v(pcell)
 let itail = v(ptail)
 let supply = -i(vdut)

@@ -633,7 +633,7 @@ Before it was drawn, an independent review took the choice against the plan alon
      - Fixed: the balancing pair ME, MEN puts two more upper drains on Y_N, with gates on B and B_N so that the Miller coupling matches too (gates on VSS left 0.5 points more ripple on the extraction of the first cell).
      - and2_ripple; the fault balance_pair_removed.
 
-Every bench's time step or sweep step was set from a comparison at its worst point, each on the extraction:
+Every bench's time step or sweep step was set from a comparison at its worst point, each on the extraction. The rows with 20 ps for the ripple bench and 30 ps for and2_ripple are the largest time step, compared on the extraction of commit 4f641ee. Their decks came from signoff sim at each point and were run by hand with only the step changed, and their CPU times are the mean of two runs each:
 
 .. list-table::
    :header-rows: 1
@@ -650,6 +650,14 @@ Every bench's time step or sweep step was set from a comparison at its worst poi
      - 2 ps / 10 ps
      - ripple 0.588, 3.966 / 0.591, 3.969 %; transitions 90.90 / 90.94 %; delays 552.9, 541.6 / 553.2, 541.4 ps
      - not timed / 12
+   * - ripple, ss, -40 C, fan-out 1
+     - 10 ps / 20 ps
+     - ripple 0.477, 5.255 / 0.477, 5.221 %; transitions 100.09 / 100.09 %; delays 173.2, 174.8 / 173.4, 174.8 ps
+     - 13 / 8
+   * - ripple, tt, -40 C, fan-out 8
+     - 10 ps / 20 ps
+     - ripple 3.125, 1.907 / 3.124, 1.867 %; transitions 94.17 / 94.15 %; delays 535.5, 528.7 / 535.4, 528.6 ps
+     - 13 / 7
    * - and2_ripple, tt, -40 C, fan-out 8
      - 10 ps / 20 ps
      - ripple 8.666, 6.004 / 8.666, 6.002 %; least transition 88.49 / 88.49 %; delays from A 1036.9, 1068.8 / 1036.7, 1068.7 ps; crossing headroom 290.6 / 290.6 mV
@@ -658,6 +666,18 @@ Every bench's time step or sweep step was set from a comparison at its worst poi
      - 10 ps / 20 ps
      - ripple 5.692, 6.573 / 5.692, 6.574 %; least transition 80.64 / 80.64 %; crossing headroom 105.9 / 105.9 mV
      - not timed / 46
+   * - and2_ripple, ss, -40 C, fan-out 8
+     - 20 ps / 30 ps
+     - ripple 5.692, 6.574 / 5.690, 6.578 %; least transition 80.64 / 80.64 %; the six delays within 0.2 ps; crossing headroom 105.94 / 105.92 mV
+     - 45 / 36
+   * - and2_ripple, ss, 125 C, fan-out 1, IREF 11 uA (the least crossing headroom)
+     - 20 ps / 30 ps
+     - ripple 14.490, 4.312 / 14.482, 4.311 %; least transition 96.34 / 96.33 %; the six delays within 0.3 ps; crossing headroom 42.50 / 42.49 mV
+     - 45 / 31
+   * - and2_ripple, tt, -40 C, fan-out 8
+     - 20 ps / 30 ps
+     - ripple 8.666, 6.002 / 8.666, 6.003 %; least transition 88.49 / 88.49 %; the six delays within 0.3 ps; crossing headroom 290.62 / 290.63 mV
+     - 53 / 34
    * - dc_switch, tt, 125 C, IREF 9 uA
      - 1 mV / 2 mV
      - swing margins 37.52, 37.52 / 37.54, 37.54 mV; swing headroom 123.21 / 123.21 mV
@@ -674,8 +694,76 @@ Every bench's time step or sweep step was set from a comparison at its worst poi
      - 10 ps / 50 ps
      - filter time constant 1.9398 / 1.9398 ns; every static figure equal
      - 10 / 5
+   * - and2_ripple, tt, -40 C, fan-out 8 (the worst ripple)
+     - 30 ps / 50 ps
+     - ripple 8.666, 6.003 / 8.670, 6.003 %; least transition 88.49 / 88.49 %; crossing headroom 290.6 / 290.9 mV
+     - 35 / 27
+   * - and2_ripple, ss, -40 C, fan-out 8 (the least transition)
+     - 30 ps / 50 ps
+     - ripple 5.690, 6.578 / 5.689, 6.566 %; least transition 80.64 / 80.64 %
+     - 37 / 25
+   * - and2_ripple, ss, 125 C, fan-out 1, IREF 11 uA (the least crossing headroom)
+     - 30 ps / 50 ps
+     - crossing headroom 42.49 / 42.63 mV; least transition 96.33 / 96.33 %; ripple, which no row judges at this IREF, 14.48 / 14.69 %
+     - 29 / 24
+   * - and2_ripple, ss, -40 C, fan-out 1, IREF 9 uA
+     - 30 ps / 50 ps
+     - crossing headroom 129.5 / 129.4 mV; least transition 83.90 / 83.88 %
+     - 33 / 23
+   * - xor2_ripple, tt, -40 C, fan-out 8
+     - 30 ps / 50 ps
+     - ripple 7.615, 5.018 / 7.622, 5.015 %; least transition 90.81 / 90.81 %; crossing headroom 289.2 / 289.2 mV
+     - 34 / 21
+   * - xor2_ripple, ss, -40 C, fan-out 8
+     - 30 ps / 50 ps
+     - ripple 5.519, 6.196 / 5.523, 6.199 %; least transition 83.63 / 83.63 %
+     - 34 / 22
+   * - xor2_ripple, ss, 125 C, fan-out 1, IREF 11 uA
+     - 30 ps / 50 ps
+     - crossing headroom 41.8 / 42.1 mV; least transition 99.15 / 99.15 %
+     - 35 / 20
+   * - ao21_ripple, tt, -40 C, fan-out 8 (the worst ripple)
+     - 30 ps / 50 ps
+     - ripple 10.728, 2.686 / 10.726, 2.674 %; least transition 88.11 / 88.11 %; crossing headroom of both tails 290.5, 292.8 / 290.5, 292.9 mV
+     - 70 / 45
+   * - ao21_ripple, ss, -40 C, fan-out 8 (the least transition)
+     - 30 ps / 50 ps
+     - ripple 8.695, 5.519 / 8.693, 5.504 %; least transition 80.27 / 80.27 %
+     - 65 / 45
+   * - ao21_ripple, ss, 125 C, fan-out 1, IREF 11 uA (the least crossing headroom)
+     - 30 ps / 50 ps
+     - crossing headroom 37.90, 43.73 / 37.91, 43.73 mV; least transition 96.61 / 96.61 %
+     - 60 / 38
+   * - and2_swing, tt, 25 C
+     - an operating point per state / one dc walk through the states
+     - every printed figure equal in name and order; largest difference 0.0034 points of balance (0.7297 / 0.7331 %)
+     - 4.9 / 2.0
+   * - xor2_swing, tt, 25 C
+     - an operating point per state / one dc walk through the states
+     - every printed figure equal in name and order; largest difference 0.003 points of balance (0 / 0.003 %)
+     - not timed / 2.0
+   * - ao21_swing, tt, 25 C
+     - an operating point per state / one dc walk through the states
+     - every printed figure equal in name and order; largest difference 0.0035 points of balance (0.2013 / 0.2048 %)
+     - 10.4 / 3.7
+   * - dc_switch, its whole grid (48 runs; CPU at tt 125 C 9 uA, ss -40 C 11 uA, tt 25 C and samples 1 and 2)
+     - two sweeps after three operating points / one operating point and one dc walk
+     - every printed figure equal in name and order within 3.0 uV; Newton iterations 11,127 to 12,911 / 2,095 to 2,619
+     - 12 to 21 / 2.8 to 5.0
+   * - and2_dc_switch, its whole grid (48 runs; CPU at the same five points)
+     - the same
+     - equal within 4.1 uV; iterations 6,509 to 7,237 / 2,338 to 2,589
+     - 23 to 31 / 8.4 to 11.7
+   * - xor2_dc_switch, the 18 points of its rows and samples 1 and 2
+     - the same
+     - equal within 3.0 uV; iterations 4,997 to 7,123 / 2,052 to 2,161
+     - 16 to 25 / 6.1 to 8.8
+   * - ao21_dc_switch, the 18 points of its rows and samples 1 and 2
+     - a coarse sweep and two windows after two operating points / one operating point and one dc walk
+     - equal within 2.2 uV; iterations 7,291 to 7,994 / 2,100 to 2,689
+     - 76 to 83 / 23 to 32
 
-The ripple bench of mcml_buf runs with 10 ps, and2_ripple with 20 ps, the bias bench with 1 ns and the swing bench's transient with 50 ps, and both dc_switch benches sweep in 2 mV steps, which the swept figures' linear interpolation between points resolves to 0.03 mV. The CPU times were taken while other runs shared the machine. The benches' stand-in tests use edges of 200 ps or more where they read a peak or a crossing, since a 50 ps stand-in edge is only a few steps long. The ripple bench of mcml_and2 walks all twelve transitions between the four input states, 10 ns apart, because at 7 ns the output at fan-out 8, ss and -40 C ended the state after the fall of A at 78.6 % of its swing.
+The ripple bench of mcml_buf runs with a largest time step of 20 ps, and and2_ripple, xor2_ripple and ao21_ripple with 50 ps, all keeping their print steps of 10 and 20 ps. At 50 ps the figures that rows judge stay within 0.01 points of ripple, 0.03 points of transition share and 0.3 mV of crossing headroom of those at 30 ps at each bench's worst points (rows above, on the extraction of the working tree of the two new cells over commit 4f641ee), and only the ripple at IREF 11 uA, which no row judges, moves by 0.2 points. The swing benches of the two-level cells solve their states on one dc sweep that walks the states in Gray order and ramps one input at a time, because an operating point solved from scratch takes about 500 Newton iterations by gmin stepping and a step of the walk a few. `python3 benches/two_level_swing.py` writes all three decks. Source stepping in place of gmin stepping (option gminsteps=0) halved the dc_switch bench at tt and 125 C with figures equal within 2 uV, but at ss and -40 C it fell back to a transient operating point and ran for more than 25 CPU minutes without ending, so no bench uses it. The bias bench runs with 1 ns steps and the swing bench's transient with 50 ps, and the dc_switch benches sweep in 2 mV steps, which the swept figures' linear interpolation between points resolves to 0.03 mV. Longer steps were tried and left. With 30, 50 and 100 ps the worst ripple of mcml_buf at ss, -40 C and fan-out 1 fell by 0.09, 0.16 and 0.16 points. With 40, 50 and 100 ps the worst ripple of mcml_and2 at ss, 125 C, fan-out 1 and IREF 11 uA moved by -0.08, +0.20 and -0.11 points, and 100 ps raised its crossing headroom at ss, -40 C and fan-out 8 by 2.5 mV. That peak is sharp: 10 ps gives 14.551 % there, so it carries about 0.06 points of step error at 20 and 30 ps alike. The dc_switch benches were first run as a 20 mV sweep that places each crossing, followed by sweeps on the same 2 mV grid within 30 mV of each place. Every figure came out equal, but each run took 18 to 63 % more CPU, because each dc analysis starts from an operating point that ngspice reaches only by gmin stepping, about 1,500 Newton iterations with the probe copies' loops, while a 2 mV step takes about five. Each dc_switch bench therefore solves one operating point in its first state and then one dc walk in its second, on which every level's input and the upper edge's drain move side by side on the old 2 mV grids after a 20-point prelude. The swept gates are independent in DC, since ideal sources hold their drains and gates. The crossing levels and held inputs are B-sources of the held first-state swing and the live second-state swing, and the probe copies' loops reach full gain only where a copy is read. A second instance for the other state was tried and left, because it draws its own mismatch: in dc_switch at tt and 25 C the swing of samples 1 and 2 moved by 10.6 and 11.3 mV, and in xor2_dc_switch the margins by up to 3.3 mV. The CPU times were taken while other runs shared the machine. The benches' stand-in tests use edges of 200 ps or more where they read a peak or a crossing, since a 50 ps stand-in edge is only a few steps long. The stand-ins switch at once, so the first point after a switch can lag it by up to a largest step, and the fan-out test of the ripple bench and the delay test of and2_ripple use time constants of 800 ps and more for that reason. The ripple bench of mcml_and2 walks all twelve transitions between the four input states, 10 ns apart, because at 7 ns the output at fan-out 8, ss and -40 C ended the state after the fall of A at 78.6 % of its swing.
 
 Swing margin of mcml_and2 taken apart
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -811,6 +899,251 @@ Balance in the cold is the loads' alone, as for mcml_buf (Q1): without their mis
 
 The resting current at tt has two terms. The bias cell's mismatch carries most of the spread, as for mcml_buf (Q5), and the mean sits 1.5 points over I_cell, because mcml_and2's tail node sits higher than the replica's and its tail carries 20.3 uA at tt. The study's schematic draws put more values over the limit than the extraction's (12 of 120, 3.63 % at worst). The row stays open with Q5.
 
+Misses of mcml_xor2 and mcml_ao21 taken apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each miss of the first extraction of mcml_xor2 and mcml_ao21 was taken apart at its own point, one element or group of devices made ideal at a time. All figures below come from commit 4f641ee with the working tree of the two new cells. The benches changed while the study ran, so the cells, layouts, benches and limits were copied once into build/study/snapshot and every table was run from that copy. There the swing benches step through the states as a DC walk, and the ripple benches take steps of at most 30 ps, which moves ao21_ripple at tt, -40 C and fan-out 8 from the 10.72 % that signoff gave on the extraction to 10.73 % (2.64 to 2.69 % below I_cell). The other extracted points reproduce signoff's misses of 3.45, 83.6 and 80.3 %.
+
+Resting current and ripple of mcml_ao21
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+`python3 study/split_terms.py` runs signoff's own deck at each point once, then reruns that deck and its extracted netlists with one element of the cell under test made ideal. Its tails become ideal sinks of 20 uA, its filter PMOS a 0 V source (filter removed) or a source of the drawn filter's drop at that point (filter ideal), and its loads resistors of each gate's swing over its tail current (linear loads). For ideal VBN the bench's VBN net is held by a source at the bias cell's value, and the bias cell drives only itself. Each variant is one run without mismatch, 22 runs in all with signoff's own for the four points of this section and the next, 15.1 CPU minutes.
+
+Extraction, ao21_swing at tt, 125 C and IREF 10 uA, no mismatch, commit 4f641ee with the working tree of the two new cells.
+
+.. list-table:: ao21_rest_current at tt and 125 C
+   :header-rows: 1
+
+   * - variant
+     - rest_current_pct, worst of eight states (%)
+     - VDD current in state 000 (uA)
+     - drains of tail1 / tail2 (V)
+   * - as drawn
+     - 3.45
+     - 40.690
+     - 0.6026 / 0.6034
+   * - ideal tails
+     - 0.48
+     - 40.096
+     - 0.6043 / 0.6054
+   * - filter removed
+     - 4.00
+     - 40.799
+     - 0.6092 / 0.6256
+   * - filter ideal (43.4 mV)
+     - 3.45
+     - 40.690
+     - 0.6026 / 0.6034
+   * - ideal VBN (0.4580 V)
+     - 3.45
+     - 40.690
+     - 0.6026 / 0.6034
+   * - linear loads (14.64 kohm on X, 14.05 kohm on Y)
+     - 3.46
+     - 40.692
+     - 0.6027 / 0.6039
+
+The tails are the term. Ideal sinks take the row from 3.45 to 0.48 %, and as drawn both tails sit about 47 mV above the replica tail's drain, which stayed at 0.556 V in every variant. Removing the filter raises the two drains by 7 and 22 mV and the offset with them, to 4.00 %. With ideal sinks 0.096 uA still flows from VDD to VSS inside the cell beside the tails, which this study did not take apart.
+
+Extraction, ao21_ripple at tt, -40 C, fan-out 8 and IREF 10 uA, no mismatch, commit 4f641ee with the working tree of the two new cells.
+
+.. list-table:: ao21_ripple at tt, -40 C and fan-out 8
+   :header-rows: 1
+
+   * - variant
+     - peak above / below I_cell (% of I_tail)
+     - peak above / below the resting current (% of I_tail)
+     - resting current (uA)
+     - least share of the swing at Y / X (%)
+   * - as drawn
+     - 10.73 / 2.69
+     - 8.52 / 4.89
+     - 40.441
+     - 88.1 / 92.6
+   * - ideal tails
+     - 7.59 / 4.68
+     - 7.44 / 4.83
+     - 40.030
+     - 90.7 / 94.4
+   * - filter removed
+     - 23.68 / 22.45
+     - 20.88 / 25.25
+     - 40.561
+     - 99.1 / 99.0
+   * - filter ideal (36.5 mV)
+     - 24.38 / 17.53
+     - 22.18 / 19.73
+     - 40.441
+     - 88.3 / 92.4
+   * - ideal VBN (0.4546 V)
+     - 10.95 / 2.81
+     - 8.74 / 5.01
+     - 40.441
+     - 87.7 / 92.2
+   * - linear loads (16.77 kohm on X, 16.75 kohm on Y)
+     - 5.65 / 5.91
+     - 3.45 / 8.12
+     - 40.441
+     - 99.2 / 99.5
+
+The resting current is the cell's VDD current at the deck's operating point before the transient, in the first state of the walk, and the third column measures the same run's peaks from it. Of the 10.73 %, 2.2 points are that static offset, and most of the rest is the loads. With linear loads the peak above the resting current falls from 8.52 to 3.45 %, while ideal tails leave 7.44 %. The filter holds the ripple down, since without it, or with an ideal source of its drop, the larger peak reaches 23.7 and 24.4 %. An ideal VBN raises the peak by 0.2 points.
+
+Transitions of both cells
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The same script took the transition misses apart with two variants, the cell's own loads as resistors of the same swing and its own filter as an ideal source of its drop.
+
+Extraction, xor2_ripple and ao21_ripple at ss, -40 C, fan-out 8 and IREF 10 uA, no mismatch, commit 4f641ee with the working tree of the two new cells.
+
+.. list-table:: Least share of the static swing at the end of a state (%)
+   :header-rows: 1
+
+   * - variant
+     - mcml_xor2, Y
+     - mcml_ao21, Y / X
+   * - as drawn
+     - 83.6
+     - 80.3 / 87.2
+   * - linear loads (19.73 kohm on every output)
+     - 99.6
+     - 98.8 / 99.6
+   * - filter ideal (50.6 mV)
+     - 83.8
+     - 80.0 / 86.3
+
+The loads are the term of both transition misses, as for mcml_and2. With linear loads of the same swing every state ends at 98.8 % or more, and an ideal filter changes nothing.
+
+Mismatch of both cells
+^^^^^^^^^^^^^^^^^^^^^^
+
+`python3 study/mismatch_terms.py --cell mcml_xor2_tt` runs xor2_swing over signoff's 30 mismatch samples at tt on the schematics, once as drawn and once for each group of devices with its mismatch taken away. `--cell mcml_xor2` does the same at ss and -40 C, and `--cell mcml_ao21_tt` and `--cell mcml_ao21` the same for mcml_ao21. For these cells the script keeps only the rows that missed in its copies, so each variant is 30 runs at one corner. The bias cell's sub-groups were left out for mcml_xor2's cold balance, the only cold row of mcml_xor2 that missed. The four studies took 1,200 runs and 36.1 CPU minutes. As in the earlier studies, taking a group's mismatch away also changes the draws of the other devices, so a change of a point or so in one column is not a term.
+
+Schematics, xor2_swing over 30 mismatch samples with signoff's fixed seeds at tt and 25 C and at ss and -40 C, IREF 10 uA, commit 4f641ee with the working tree of the two new cells.
+
+.. list-table:: mcml_xor2 over 30 samples (mean, sigma and worst, and samples over the limit)
+   :header-rows: 1
+
+   * - without mismatch in
+     - balance, tt (%)
+     - resting current, tt (% of I_tail)
+     - balance, ss -40 C (%)
+   * - nothing (as drawn)
+     - 2.55, 2.07, 9.65; 0 of 30
+     - 1.80, 1.06, 4.25; 5 of 30
+     - 9.12, 8.01, 35.05; 14 of 30
+   * - loads MLA, MLB
+     - 0.35, 0.27, 1.27; 0 of 30
+     - 1.81, 1.06, 4.24; 5 of 30
+     - 0.99, 0.86, 4.57; 0 of 30
+   * - lower pair MA, MAN
+     - 2.52, 2.12, 7.00; 0 of 30
+     - 1.81, 1.07, 4.20; 5 of 30
+     - 7.55, 6.27, 22.74; 10 of 30
+   * - upper pairs MB, MBN, MD, MDN
+     - 2.97, 2.33, 10.85; 1 of 30
+     - 1.81, 1.07, 4.20; 5 of 30
+     - 9.29, 6.79, 23.81; 12 of 30
+   * - tail MT
+     - 2.59, 1.65, 7.00; 0 of 30
+     - 1.74, 0.96, 3.88; 4 of 30
+     - 9.55, 7.13, 29.20; 14 of 30
+   * - filter MF, MC1, MC2
+     - 2.52, 2.05, 9.07; 0 of 30
+     - 1.81, 1.06, 4.25; 5 of 30
+     - 8.91, 7.83, 33.35; 12 of 30
+   * - all of mcml_bias
+     - 2.25, 1.54, 6.09; 0 of 30
+     - 1.52, 0.71, 2.93; 0 of 30
+     - 8.17, 5.95, 23.16; 13 of 30
+   * - mcml_bias's mirror MNT, MNP, MNR, MNC
+     - 3.35, 2.84, 12.15; 2 of 30
+     - 1.60, 0.69, 3.21; 1 of 30
+     - not run
+   * - mcml_bias's replica MRF, MRL, MRP, MRT
+     - 2.96, 2.05, 7.75; 0 of 30
+     - 1.97, 1.19, 4.45; 8 of 30
+     - not run
+   * - mcml_bias's amplifier MO1 to MO9, MCB
+     - 3.06, 2.52, 10.13; 1 of 30
+     - 1.82, 1.03, 4.29; 5 of 30
+     - not run
+   * - mcml_bias's swing reference MS1, MS2
+     - 2.42, 1.98, 7.96; 0 of 30
+     - 1.73, 1.02, 3.97; 3 of 30
+     - not run
+
+Schematics, ao21_swing over 30 mismatch samples with signoff's fixed seeds at tt and 25 C and at ss and -40 C, IREF 10 uA, commit 4f641ee with the working tree of the two new cells.
+
+.. list-table:: mcml_ao21 over 30 samples (mean, sigma and worst, and samples over the limit)
+   :header-rows: 1
+
+   * - without mismatch in
+     - balance, tt (%)
+     - resting current, tt (% of I_tail)
+     - balance, ss -40 C (%)
+     - resting current, ss -40 C (% of I_tail)
+   * - nothing (as drawn)
+     - 3.07, 2.75, 14.11; 2 of 30
+     - 3.64, 2.18, 8.06; 15 of 30
+     - 10.31, 8.66, 36.55; 19 of 30
+     - 2.83, 2.06, 8.37; 12 of 30
+   * - loads MLA1, MLB1, MLA2, MLB2
+     - 0.61, 0.38, 1.69; 0 of 30
+     - 3.20, 2.13, 9.21; 14 of 30
+     - 0.91, 0.84, 5.84; 0 of 30
+     - 2.54, 1.89, 6.45; 11 of 30
+   * - lower pairs MA1, MAN1, MA2, MAN2
+     - 2.71, 2.20, 8.30; 0 of 30
+     - 3.21, 2.12, 9.25; 15 of 30
+     - 8.75, 7.67, 35.18; 18 of 30
+     - 2.55, 1.91, 6.67; 11 of 30
+   * - upper and balancing pairs of both gates
+     - 3.19, 2.76, 16.34; 1 of 30
+     - 3.55, 2.27, 8.09; 17 of 30
+     - 10.09, 8.50, 46.07; 21 of 30
+     - 2.79, 2.01, 7.62; 12 of 30
+   * - tails MT1, MT2
+     - 2.77, 2.38, 14.89; 1 of 30
+     - 3.47, 1.94, 7.68; 18 of 30
+     - 8.70, 7.56, 41.40; 17 of 30
+     - 2.30, 1.72, 6.77; 10 of 30
+   * - filter MF1, MF2, MC1 to MC4
+     - 3.06, 2.73, 14.31; 2 of 30
+     - 3.64, 2.19, 8.06; 15 of 30
+     - 10.29, 8.37, 36.16; 20 of 30
+     - 2.84, 2.05, 8.37; 13 of 30
+   * - all of mcml_bias
+     - 3.10, 2.24, 8.52; 0 of 30
+     - 2.81, 1.05, 5.13; 14 of 30
+     - 10.44, 7.40, 27.12; 21 of 30
+     - 1.92, 1.10, 4.28; 5 of 30
+   * - mcml_bias's mirror MNT, MNP, MNR, MNC
+     - 2.65, 2.79, 17.54; 1 of 30
+     - 2.82, 0.96, 5.51; 12 of 30
+     - 7.84, 7.04, 39.39; 17 of 30
+     - 2.07, 1.06, 5.58; 6 of 30
+   * - mcml_bias's replica MRF, MRL, MRP, MRT
+     - 2.39, 2.09, 8.79; 0 of 30
+     - 3.57, 1.91, 7.54; 20 of 30
+     - 8.58, 7.75, 35.57; 18 of 30
+     - 2.21, 2.01, 7.67; 10 of 30
+   * - mcml_bias's amplifier MO1 to MO9, MCB
+     - 2.38, 2.27, 9.29; 0 of 30
+     - 3.41, 2.19, 8.55; 18 of 30
+     - 8.09, 7.53, 35.60; 18 of 30
+     - 2.44, 2.14, 6.88; 10 of 30
+   * - mcml_bias's swing reference MS1, MS2
+     - 2.91, 2.07, 8.72; 0 of 30
+     - 3.35, 2.07, 9.66; 18 of 30
+     - 9.27, 7.90, 36.40; 16 of 30
+     - 2.41, 1.95, 7.67; 11 of 30
+
+Balance is the loads' alone in both cells and at both corners. Without their mismatch no sample misses, and the worst falls to 1.27 and 4.57 % for mcml_xor2 (tt and cold) and to 1.69 and 5.84 % for mcml_ao21. mcml_xor2's resting current at tt is the bias cell's, chiefly its mirror, as for mcml_buf and mcml_and2. Without the bias cell's mismatch no sample misses (2.93 % at worst), and without the mirror's alone one does (3.21 %).
+
+mcml_ao21's resting current at tt is first its offset without mismatch. Without any mismatch it draws 2.83 % of I_tail over I_cell at tt and 1.81 % at ss and -40 C, against 1.42 and 0.91 % for mcml_xor2, on the schematic and the extraction alike (`signoff sim ... --samples 0`, 8 runs, 0.6 CPU minutes). Even without the bias cell's mismatch, 14 of 30 samples miss at tt (5.13 % at worst), though sigma halves from 2.18 to 1.05 points. The bias cell's mirror is the largest part of that spread (0.96 points without its mismatch alone). At ss and -40 C the bias cell's mismatch is the largest term of the cold resting current. Without it 5 samples miss instead of 12 and the worst falls from 8.37 to 4.28 %, and the tails' own mismatch comes next (10 samples, sigma 1.72 against 2.06 points).
+
+The schematics' draws are not the extraction's. Here mcml_xor2's balance at tt holds in all 30 samples (9.65 % at worst) against 12.9 % on the extraction, and mcml_ao21's resting current at tt reaches 8.06 % against 6.52 %.
+
 Two-level findings after mcml_and2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -862,6 +1195,242 @@ The figures below come from `make test` on commit 6704021 (extraction, `.ci/run`
    * - T4
      - Three upper drains on Y against one on Y_N.
      - Fixed with the balancing pair ME, MEN on Y_N, which also took the ripple at tt, -40 C and fan-out 8 from 11.1 to 8.7 %. The fault balance_pair_removed covers it.
+
+Coverage of the findings on the central cells
+---------------------------------------------
+
+The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `signoff sim` runs of each of their benches at every point of its rows, on the extraction of commit 4f641ee with the working tree of the two new cells, and the figures of a CI run will replace them. Only the swing-margin and swing-headroom rows of the two cells ran at some of their points, with the least margin at tt, 125 C and IREF 9 uA, and their full grid runs in CI. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. The fault internal_load_halved was run on a copy of the tree, where ao21_balance read 78.3 % and failed, as it must. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions but no transition in which two or three inputs change together. mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,388 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks passed on it in a copy of the tree. Its logic item is pending as a tool item, since the array has no function to model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 45 28
+
+   * - finding
+     - what it was
+     - covered by
+     - state
+   * - F1
+     - Ripple taken against I_tail alone used up the limit.
+     - Rows ripple and rest_current of mcml_buf, and2_ripple and and2_rest_current, xor2_ripple and xor2_rest_current, ao21_ripple and ao21_rest_current, each against the stated I_cell of its corner (40 uA for mcml_ao21). The fault tail_gate_on_vdd must fail ripple.
+     - Covered for mcml_buf, mcml_and2 and mcml_xor2. Rows ao21_ripple and ao21_rest_current run and miss (pending keys mcml:spec:ao21_ripple and mcml:spec:ao21_rest_current).
+   * - F2
+     - A source follower left a two-level tail below saturation.
+     - No drawn cell shifts a lower input. Rows and2_stack_headroom, xor2_stack_headroom and ao21_stack_headroom hold each tail over its VDSAT in every state at ss, -40 to 125 C and IREF 9 to 11 uA, and and2_stack_headroom_crossing, xor2_stack_headroom_crossing and ao21_stack_headroom_crossing over the transitions. The hand check snic/and2check.py holds the tail's VDSAT and the lower pair's drop to hand figures in and2_swing, in xor2_swing and in the inner gate of ao21_swing.
+     - Covered for mcml_and2, mcml_xor2 and mcml_ao21. The manual gives the budget table of mcml_and2 and states that the other two cells share it. The hand check does not take the outer tail of mcml_ao21.
+   * - F3
+     - V_sw,min came from a bare pair, and a load fault could not fail the swing rows.
+     - Rows swing_margin and swing_headroom of mcml_buf, and2_swing_margin and and2_swing_headroom for both levels, xor2_swing_margin and xor2_swing_headroom for both levels, ao21_swing_margin for A1, A2, X and B and ao21_swing_headroom for the upper pair of each gate. The fault load_halved must fail balance, and internal_load_halved ao21_balance. The hand check snic/handcheck.py holds mcml_buf's swept V_sw,min to the square law. The stand-in tests of xor2_dc_switch in tests/test_two_level_benches.py and of ao21_dc_switch in tests/test_ao21_dc_switch.py.
+     - Covered for mcml_buf and mcml_and2. For mcml_xor2 and mcml_ao21 the swing rows hold at the points run, and internal_load_halved fails ao21_balance. No drawn cell drives a level through a shifter. and2_dc_switch has no stand-in test (pending key and2:bench_tests), and the stand-in test of xor2_dc_switch cannot tell which device of the upper pair is on (pending key two_level:bench_tests, whose text still says that ao21_dc_switch has none). dc_switch, and2_dc_switch and xor2_dc_switch read V_sw,min 3 to 6 mV high at 125 C, so their margins err towards a miss (pending key dc_switch:steer_divisor).
+   * - F9
+     - A plain mirror cannot hold one-level and two-level tails in one window.
+     - Rows rest_current and tail_current of mcml_buf, and2_rest_current, and2_tail_current, xor2_rest_current, xor2_tail_current, ao21_rest_current and ao21_tail_current, at tt and ss, -40, 25 and 125 C.
+     - Covered for mcml_buf, mcml_and2 and mcml_xor2, and for the tail currents of mcml_ao21. Row ao21_rest_current runs and misses (pending key mcml:spec:ao21_rest_current).
+   * - S2
+     - With I_cell taken from the measurement, a tail 25 % low passed every row.
+     - I_cell and I_tail are corner parameters of the limits. Rows tail_current, and2_tail_current, xor2_tail_current and ao21_tail_current hold each tail to 18 to 22 uA. The fault bias_tail_low must fail tail_current.
+     - Covered for mcml_bias and the four logic cells.
+   * - S4
+     - Different cells stacked across a rail or at a site offset could merge tap contacts.
+     - tests/test_template.py::test_tap_contacts_of_two_cells_meet_on_the_same_grid. The drc of mcml_abut, which holds all five central cells and whose stacks tests/test_abut.py::test_every_pair_is_stacked_across_both_rails_at_each_offset checks.
+     - Covered by the template test and by the array's drc, which passed in a copy of the tree and which CI runs.
+   * - S5
+     - mcml_ao21 needs three pair levels, which do not fit in 1.08 V.
+     - mcml_ao21 is drawn as two two-level gates with a tail each, and its I_cell is 40 uA. ao21_tail_current, ao21_stack_headroom and ao21_stack_headroom_crossing judge each tail.
+     - Covered. All three rows hold for both tails.
+   * - R1
+     - 3 % of a summed I_cell can exceed the ripple limit.
+     - ao21_rest_current takes the offset from the summed I_cell over one I_tail, in each of the eight states. ao21_tail_current splits the cell's measured VSS current between the two tails by the shares of copies of the drawn tail at each tail's drain voltage, so a tail of another size moves the sum that both tails report and not the split between them. The terms come from study/split_terms.py, outside CI.
+     - Row ao21_rest_current runs and misses, because the row counts the offset of both tails (pending key mcml:spec:ao21_rest_current). The limit of the split is pending under ao21:tail_current_copies. No fault widens a tail of mcml_ao21, and the finding's fault waits for mcml_and4 (pending key faults:tail_widened).
+   * - R2
+     - The rows saw only Y and Y_N, so an inner gate went unchecked.
+     - ao21_balance and ao21_ripple_transitions judge X as well as Y, ao21_swing_margin the level that X drives, and ao21_swing_headroom the upper pair of each gate. The fault internal_load_halved must fail ao21_balance. tests/test_two_level_benches.py::test_ao21_swing_compares_the_low_levels_of_x_against_the_limit and tests/test_two_level_benches.py::test_ao21_ripple_gives_a_stuck_inner_gate_no_share_of_its_swing.
+     - Covered by ao21_balance, which holds, and by internal_load_halved, which fails it. ao21_swing_margin and ao21_swing_headroom hold at the points run. Row ao21_ripple_transitions runs and misses at X and at Y (pending key mcml:spec:ao21_ripple_transitions).
+   * - R3
+     - A contact pattern not symmetric under an x mirror fails Cnt.b over a mirrored cell.
+     - tests/test_template.py::test_tap_pattern_maps_onto_itself_under_an_x_mirror. The drc of mcml_abut, whose stacks hold each pair with the flipped cell mirrored and not.
+     - Covered by the template test and by the array's drc over all five cells, which passed in a copy of the tree and which CI runs.
+   * - R8
+     - The scope of tail_current was unclear.
+     - tail_current, and2_tail_current, xor2_tail_current and ao21_tail_current judge the logic tails at tt and ss, -40, 25 and 125 C. ao21_tail_current reports each of mcml_ao21's two tails as its share of the cell's VSS current by their copies.
+     - Covered for the four logic cells. A tail of mcml_ao21 drawn at another size moves both tails' figures and not the split (pending key ao21:tail_current_copies).
+   * - D1
+     - mcml_buf's supply current rose by 16 to 25 % of I_tail at each crossing.
+     - Row ripple at fan-outs of 1, 4 and 8, which the faults filter_removed and tail_gate_on_vdd must fail. The term table comes from study/ripple_terms.py, outside CI.
+     - Covered. Row ripple_stretch runs and misses (pending key stretch:mcml_buf:ripple).
+   * - D2
+     - VBN from a one-level replica does not hold a shifted two-level tail.
+     - Rows tail_current and rest_current of mcml_buf, and the tail-current and rest-current rows of mcml_and2, mcml_xor2 and mcml_ao21. No drawn cell shifts a lower input.
+     - Covered for mcml_buf, mcml_and2 and mcml_xor2. For mcml_ao21 the tail currents hold, and row ao21_rest_current runs and misses on the tails' offset over the replica (pending keys mcml:spec:ao21_rest_current and bias:two_level_tails).
+   * - D3
+     - A cell too slow to finish its swing could pass ripple.
+     - Rows ripple_transitions, and2_ripple_transitions, xor2_ripple_transitions and ao21_ripple_transitions (X and Y). tests/test_benches.py::test_ripple_reports_the_share_of_the_swing_each_half_period_ends_with, tests/test_benches.py::test_a_gate_that_does_not_switch_has_its_ripple_judged_without_a_delay, tests/test_benches.py::test_and2_ripple_reports_the_share_of_the_swing_each_state_ends_with, tests/test_benches.py::test_and2_ripple_gives_a_stuck_gate_no_share_of_its_swing, tests/test_two_level_benches.py::test_xor2_ripple_reports_the_share_of_the_swing_each_state_ends_with, tests/test_two_level_benches.py::test_xor2_ripple_gives_a_stuck_gate_no_share_of_its_swing, tests/test_two_level_benches.py::test_ao21_ripple_reports_the_share_of_each_gate_after_each_transition and tests/test_two_level_benches.py::test_ao21_ripple_gives_a_stuck_inner_gate_no_share_of_its_swing.
+     - Covered for mcml_buf. Rows and2_ripple_transitions, xor2_ripple_transitions and ao21_ripple_transitions run and miss (pending keys mcml:spec:and2_ripple_transitions, mcml:spec:xor2_ripple_transitions and mcml:spec:ao21_ripple_transitions).
+   * - D4
+     - The VBP loop oscillated at -40 C once the gates switched.
+     - Row ripple_transitions at tt and ss, -40 C, on the ripple bench, whose switching gates take VBP from mcml_bias. No fault removes MCB.
+     - Covered.
+   * - D5
+     - The extracted mcml_buf takes 1.6 times its schematic's delay, against a target of 1.3 times.
+     - The ripple bench prints both delays. The hand check snic/delaycheck.py holds the delay at fan-out 4 to 0.69 V_sw / I_tail times the extracted load, not to the target.
+     - Open (pending key layout:mcml_buf:delay).
+   * - V1
+     - A shifted two-level tail spreads by 6.7 % over the corners.
+     - No drawn cell shifts a lower input. and2_tail_current, xor2_tail_current and ao21_tail_current hold the unshifted tails.
+     - Does not arise in the five cells. The pending key bias:two_level_tails carries it for a shifted cell.
+   * - V2
+     - A two-level tail dips at the lower pair's crossing.
+     - Rows and2_stack_headroom_crossing, xor2_stack_headroom_crossing and ao21_stack_headroom_crossing (each tail) at ss, -40 and 125 C, IREF 9 and 11 uA and fan-out 1. tests/test_benches.py::test_and2_ripple_crossing_headroom_follows_a_dip_of_the_tail, tests/test_two_level_benches.py::test_xor2_ripple_takes_the_tail_at_its_least_not_its_greatest, tests/test_two_level_benches.py::test_ao21_ripple_takes_each_tail_at_its_own_least and tests/test_two_level_benches.py::test_ao21_ripple_takes_the_output_tail_at_its_least_not_its_greatest.
+     - Covered for mcml_and2, mcml_xor2 and mcml_ao21. Transitions of two or three inputs at once in mcml_ao21 are not covered (pending key ao21:multi_input_transitions).
+   * - V3
+     - The IREF pin sat too close to VDD for a PMOS mirror.
+     - The benches swing, and2_swing, xor2_swing and ao21_swing take IREF from a PMOS mirror on VDD, so the rest-current and tail-current rows of every logic cell hold the pin's compliance.
+     - Covered for mcml_buf, mcml_and2 and mcml_xor2, and through ao21_tail_current for mcml_ao21. Row ao21_rest_current runs and misses on the tails' offset (pending key mcml:spec:ao21_rest_current).
+   * - V4
+     - 50 tails on VBN slowed the replica loop.
+     - Row bias judges the settling with 50 tails at tt and ss. No bench sweeps the tail count.
+     - Open (pending key bias:tail_count).
+   * - W1
+     - C6's gain came from slower edges, so a cell without its capacitors could pass.
+     - C6 was not built. For the filter that was, every ripple bench drives its cell from an mcml_buf that drives nothing else, and the fault filter_removed must fail ripple.
+     - Covered for mcml_buf. No fault removes the filter of mcml_and2, mcml_xor2 or mcml_ao21 (not covered).
+   * - W2
+     - Ripple grew with load beyond fan-out 4.
+     - Rows ripple, and2_ripple, xor2_ripple and ao21_ripple at fan-outs of 1, 4 and 8. tests/test_benches.py::test_ripple_follows_the_fan_out_above_and_below.
+     - Covered for mcml_buf, mcml_and2 and mcml_xor2. Row ao21_ripple runs and misses at fan-out 8 (pending key mcml:spec:ao21_ripple). The largest load in Liberty is open (pending key views:mcml_buf:liberty).
+   * - W3
+     - A halved pair raised V_sw,min and cost a two-level stack headroom.
+     - C6 was not built, and the lower pairs of the two-level cells are four times as wide as mcml_buf's.
+     - Does not arise.
+   * - W4
+     - C6's tail capacitor measured 9 to 13 fF, and removing it lowered the ripple.
+     - C6 was not built.
+     - Does not arise.
+   * - W5
+     - Ripple at ff was higher than at tt.
+     - The cells' configuration has no ff corner. The gate-style study ran fan-out 8 at ff (study/gate_style.py).
+     - Study only, outside CI. The demonstrator's sbox_ripple at ff is open (pending key sbox:\*).
+   * - W6
+     - C6's capacitor did not fit the NWell strip.
+     - C6 was not built.
+     - Does not arise.
+   * - P1
+     - The filter takes its drop from a two-level stack.
+     - Rows and2_stack_headroom, and2_stack_headroom_crossing, xor2_stack_headroom, xor2_stack_headroom_crossing, ao21_stack_headroom and ao21_stack_headroom_crossing, with filtered drivers and the filter's drop in the stack.
+     - Covered for mcml_and2, mcml_xor2 and mcml_ao21.
+   * - P2
+     - A VDD step makes a filtered cell's current jump and settle slowly.
+     - Row bias, with its settling after a 5 % VDD step with a row of 50 gates at tt and ss.
+     - Covered for mcml_bias. The demonstrator's rows are open (pending key sbox:\*).
+   * - P3
+     - After a step of a driver's high level, the driven low level takes 2 to 3 ns to settle.
+     - No check, since the timing views are not built.
+     - Open (pending key views:mcml_buf:driver_step).
+   * - P4
+     - A resting current that follows the data passes any filter.
+     - Rows and2_rest_current and xor2_rest_current in each of four states, ao21_rest_current in each of eight, and the stack-headroom rows in every state. The fault dummy_pair_removed must fail and2_rest_current. tests/test_benches.py::test_and2_swing_judges_the_resting_current_of_each_state, tests/test_two_level_benches.py::test_xor2_swing_judges_the_resting_current_of_each_state and tests/test_two_level_benches.py::test_ao21_swing_judges_the_resting_current_of_each_state_over_one_tail.
+     - Covered for mcml_and2 and mcml_xor2. Row ao21_rest_current runs and misses (pending key mcml:spec:ao21_rest_current). The attack rows are open (pending key sbox:\*).
+   * - T1
+     - An mcml_and2 input loads its driver like several mcml_buf inputs.
+     - No check.
+     - Open for mcml_and2 (pending key and2:driver_load), and for the upper inputs of mcml_xor2 and mcml_ao21 and the inner net X of mcml_ao21 (pending key two_level:driver_load).
+   * - T2
+     - The load that B presents depends on A.
+     - No check.
+     - Open for mcml_and2 (pending key and2:driver_load), and for the upper inputs of mcml_xor2 and mcml_ao21, whose load depends on the lower input in the same way (pending key two_level:driver_load).
+   * - T3
+     - The unshifted lower pair leaks in the heat.
+     - Rows and2_swing_margin and and2_swing_margin_mismatch, and for the same pair sizes xor2_swing_margin, xor2_swing_margin_mismatch, ao21_swing_margin and ao21_swing_margin_mismatch.
+     - Covered for mcml_and2. xor2_swing_margin and ao21_swing_margin hold at the points run, tt, 125 C and IREF 9 uA among them, and their full grid runs in CI. No result of xor2_swing_margin_mismatch or ao21_swing_margin_mismatch is recorded yet. The margins of and2_dc_switch and xor2_dc_switch read low at 125 C (F3).
+   * - T4
+     - Three upper drains on Y against one on Y_N.
+     - Row and2_ripple, which the fault balance_pair_removed must fail. Both gates of mcml_ao21 carry the same balancing pair (ME1, MEN1 and ME2, MEN2) under ao21_ripple. mcml_xor2 has two upper drains on each output.
+     - Covered for mcml_and2. Row xor2_ripple holds. Row ao21_ripple runs and misses on its tails' resting offset and its loads (pending key mcml:spec:ao21_ripple), and no fault removes its balancing pairs (not covered).
+   * - Q1
+     - At ss and -40 C the loads leave triode, and balance spreads under mismatch.
+     - Rows balance_mismatch_cold, and2_balance_mismatch_cold, xor2_balance_mismatch_cold and ao21_balance_mismatch_cold, and the ripple-transition rows of the two-level cells at fan-out 8 and -40 C.
+     - All four balance rows run and miss (pending keys mcml:spec:balance_mismatch_cold, mcml:spec:and2_balance_mismatch_cold, mcml:spec:xor2_balance_mismatch_cold and mcml:spec:ao21_balance_mismatch_cold). So do the rows and2_ripple_transitions, xor2_ripple_transitions and ao21_ripple_transitions at fan-out 8, ss and -40 C (pending keys mcml:spec:and2_ripple_transitions, mcml:spec:xor2_ripple_transitions and mcml:spec:ao21_ripple_transitions).
+   * - Q2
+     - At ss and 125 C the OTA's output device leaves saturation.
+     - No check of the OTA. The swing rows of every logic cell run at both ends of the IREF range.
+     - Open (pending key bias:ota_range).
+   * - Q3
+     - The tail's margin at the inputs' crossing is not measured.
+     - Rows and2_stack_headroom_crossing, xor2_stack_headroom_crossing and ao21_stack_headroom_crossing. mcml_buf's stack_headroom is judged settled only.
+     - Covered for mcml_and2, mcml_xor2 and mcml_ao21. Open for mcml_buf (pending key spec:stack_headroom:crossing).
+   * - Q4
+     - The tails follow IREF, so a fixed I_cell was off at the ends of the range.
+     - I_tail and I_cell are stated at 10 uA, and rest_current and tail_current are judged at the corners' IREF of 10 uA, as are the rest-current and tail-current rows of mcml_and2, mcml_xor2 and mcml_ao21.
+     - Covered for mcml_buf, mcml_and2 and mcml_xor2, and for the tail currents of mcml_ao21. Row ao21_rest_current runs and misses (pending key mcml:spec:ao21_rest_current).
+   * - Q5
+     - The resting current misses 3 % under mismatch.
+     - Rows rest_current_mismatch and rest_current_mismatch_cold of mcml_buf, and the corresponding rows of mcml_and2, mcml_xor2 and mcml_ao21. The terms come from study/mismatch_terms.py, outside CI.
+     - Rows rest_current_mismatch, rest_current_mismatch_cold, and2_rest_current_mismatch, xor2_rest_current_mismatch, ao21_rest_current_mismatch and ao21_rest_current_mismatch_cold run and miss (pending keys mcml:spec:rest_current_mismatch, mcml:spec:rest_current_mismatch_cold, mcml:spec:and2_rest_current_mismatch, mcml:spec:xor2_rest_current_mismatch, mcml:spec:ao21_rest_current_mismatch and mcml:spec:ao21_rest_current_mismatch_cold). Rows and2_rest_current_mismatch_cold and xor2_rest_current_mismatch_cold hold.
+   * - Q6
+     - At start-up the swing overshoots while VBP is high and VBN low.
+     - The bias bench prints the first valid data and the overshoot, and row bias holds the settling within 1000 ns. tests/test_benches.py::test_bias_reports_the_start_up_overshoot_and_its_length.
+     - Open (pending key bias:startup_overshoot).
+   * - G1
+     - mcml_buf missed 10 % ripple, and the loads were taken as the main term.
+     - Row ripple, which the fault filter_removed must fail. The hand check snic/filtercheck.py holds the time constant of mcml_buf's filter to its drawn resistance and capacitance. The term table and the style come from study/ripple_terms.py and study/gate_style.py, outside CI.
+     - Covered for mcml_buf. The filters of mcml_and2, mcml_xor2 and mcml_ao21 are judged through their ripple rows, of which ao21_ripple runs and misses (pending key mcml:spec:ao21_ripple), and no fault removes them.
+   * - G2
+     - Ripple was taken at fan-out 4 only, and half periods were too short at fan-out 8.
+     - Rows ripple, ripple_transitions and ripple_stretch of mcml_buf, and and2_ripple, and2_ripple_transitions, xor2_ripple, xor2_ripple_transitions, ao21_ripple and ao21_ripple_transitions, at fan-outs of 1, 4 and 8. tests/test_benches.py::test_ripple_follows_the_fan_out_above_and_below.
+     - Covered for mcml_buf. The transition rows of mcml_and2, mcml_xor2 and mcml_ao21 run and miss at fan-out 8 (listed under Q1), and so does row ao21_ripple (pending key mcml:spec:ao21_ripple). max_capacitance is open (pending key views:mcml_buf:liberty).
+   * - G3
+     - A cell's ripple depends on its driver.
+     - The benches ripple, and2_ripple, xor2_ripple and ao21_ripple drive every input of the cell from an mcml_buf that drives nothing else.
+     - Not covered by a check. The benches are built that way, and no test fails if a driver changes.
+   * - G4
+     - The extracted mcml_buf was twice as slow as its schematic.
+     - The ripple bench prints both delays, and the hand check snic/delaycheck.py holds the delay at fan-out 4 to the extracted load.
+     - Open (pending keys layout:mcml_buf:delay and views:datasheet).
+   * - G5
+     - Balance and resting current missed under mismatch, and the swing bench voided samples.
+     - Rows balance_mismatch, rest_current_mismatch, swing_margin_mismatch, balance_mismatch_cold and rest_current_mismatch_cold of mcml_buf, and the corresponding rows of mcml_and2, mcml_xor2 and mcml_ao21. tests/test_benches.py::test_swing_bench_reads_the_tail_of_a_device_unlike_its_probe_copy, tests/test_two_level_benches.py::test_probe_copies_have_the_sizes_of_the_cell and tests/test_two_level_benches.py::test_ao21_swing_checks_the_tail_copies_against_the_vss_current.
+     - Rows balance_mismatch, swing_margin_mismatch, and2_balance_mismatch, and2_swing_margin_mismatch, and2_rest_current_mismatch_cold and xor2_rest_current_mismatch_cold hold. Rows xor2_balance_mismatch and ao21_balance_mismatch run and miss (pending keys mcml:spec:xor2_balance_mismatch and mcml:spec:ao21_balance_mismatch), and the other rows that run and miss are listed under Q1 and Q5. No result of xor2_swing_margin_mismatch or ao21_swing_margin_mismatch is recorded yet. The stand-in test of ao21_swing checks that the bench keeps a sample whose VSS current lies within 5 % of its tail copies, but no stand-in test gives xor2_swing a tail unlike its copy (not covered).
+   * - G6
+     - IREF had no range, and start-up was shown only with an ideal IREF.
+     - Row bias at 9, 10 and 11 uA, with IREF ideal or from a mirror, over ramps of 10 ns and 1 us. The swing-margin, swing-headroom and stack-headroom rows of every logic cell at 9, 10 and 11 uA. The hand check snic/vbpcheck.py at 11 uA. tests/test_benches.py::test_bias_from_the_mirror_delivers_iref and tests/test_benches.py::test_bias_steps_iref_towards_the_middle_of_its_range.
+     - Covered for the range and the start-up. The stack-headroom rows of mcml_xor2 and mcml_ao21 hold over the whole range, and their swing rows at the points run, with the full grid in CI. The overshoot and the OTA's range are open (pending keys bias:startup_overshoot and bias:ota_range).
+   * - G7
+     - The bench tests were skipped where ngspice was missing.
+     - The helpers of tests/test_benches.py, tests/test_two_level_benches.py and tests/test_ao21_dc_switch.py assert that ngspice is on the path, so every bench test fails without it. tests/test_and2check.py::test_the_kit_gives_a_tail_in_saturation and tests/test_vbpcheck.py::test_the_kit_gives_a_load_in_triode fail without ngspice or the kit.
+     - Covered.
+   * - G8
+     - The held-tail candidate failed on the extracted cell.
+     - Measured by study/gate_style.py, outside CI. The held tail was not chosen.
+     - Closed.
+   * - G9
+     - Series-gated two-level cells missed ripple by 2 to 4 times.
+     - Rows and2_ripple, xor2_ripple and ao21_ripple at fan-outs of 1, 4 and 8, over all twelve transitions of mcml_and2 and mcml_xor2 and the 24 single-input transitions of mcml_ao21. The fault balance_pair_removed must fail and2_ripple, and dummy_pair_removed and2_rest_current.
+     - Covered for mcml_and2 and mcml_xor2. Row ao21_ripple runs and misses (pending key mcml:spec:ao21_ripple). Transitions of two or three inputs at once in mcml_ao21 are not covered (pending key ao21:multi_input_transitions).
+   * - G10
+     - Every filter must drop what the replica's drops.
+     - The stack-headroom rows of every logic cell take the filter's drop from the stack. The benches swing, and2_swing, xor2_swing and ao21_swing print filter_offset_mv, the cell's drop less the replica's, and tests/test_benches.py::test_swing_bench_takes_the_filter_drop_and_time_constant checks how the swing bench takes it.
+     - The headroom is covered for mcml_buf, mcml_and2, mcml_xor2 and mcml_ao21. No row or hand check judges filter_offset_mv, so the equal drop itself is not covered.
+   * - G11
+     - balance_mismatch passes on one draw and fails on the next.
+     - No check in CI. The fresh draw is a run at review.
+     - Open (pending key mismatch:mcml_buf:balance_draws). Rows xor2_balance_mismatch and ao21_balance_mismatch run and miss on their own draw (pending keys mcml:spec:xor2_balance_mismatch and mcml:spec:ao21_balance_mismatch). No second draw is recorded for mcml_and2, mcml_xor2 or mcml_ao21 (not covered).
+   * - G12
+     - A load above fan-out 8 ended a half period short of its swing.
+     - No check, since Liberty and its max_capacitance are not built.
+     - Open (pending key views:mcml_buf:liberty).
+   * - G13
+     - A VDD step makes mcml_buf's current jump by 102 % of I_tail.
+     - No check in the cells' configuration. The fix belongs to the demonstrator's sbox_ripple.
+     - Open (pending key sbox:\*).
+   * - G14
+     - The ripple bench's 2 ps step bought nothing, and CI's cost grew with each cell.
+     - The steps of ripple, and2_ripple, xor2_ripple, ao21_ripple, dc_switch, and2_dc_switch, bias and swing come from the comparisons at their worst points, and the single dc walk of and2_swing, xor2_swing and ao21_swing, which benches/two_level_swing.py writes, from a comparison with an operating point per state (Two-level topology of mcml_and2, above). Each phase of `make test` prints its core-minutes against its budget but does not fail on them.
+     - Covered for the benches of mcml_buf, mcml_and2 and mcml_bias, and for the ripple and swing benches of mcml_xor2 and mcml_ao21, whose ripple benches run with a largest step of 50 ps, compared against 30 ps at their worst points. xor2_dc_switch and ao21_dc_switch sweep on the 2 mV step of the other dc_switch benches with no comparison of their own (not covered). CI's share is open (pending key ci:library_share).
+   * - G15
+     - A tail of lower VDSAT must be one device for the whole library.
+     - Measured by study/two_level.py, outside CI, and not built. Every tail of mcml_buf, mcml_and2, mcml_xor2 and mcml_ao21 is the same device of 6 um by 3 um on VBN, and the stack-headroom and crossing rows hold each one.
+     - Study only, outside CI, for the lower-VDSAT tail. The headroom is covered for mcml_and2, mcml_xor2 and mcml_ao21.
+
+Findings F4, F5, F6, F7, F8, S1, S3, R4, R5, R6 and R7 concern only the demonstrator or the converters and are not listed.
 
 Mismatch taken apart
 --------------------

@@ -1,5 +1,5 @@
-"""Hand checks of mcml_and2 at one point: the tail's VDSAT by the square law and the unshifted lower pair's drop
-by the triode equation, each against the and2_swing bench."""
+"""Hand checks of a series-gated cell at one point: a tail's VDSAT by the square law and the unshifted lower
+pair's drop by the triode equation, each against the cell's swing bench."""
 
 import argparse
 import math
@@ -11,7 +11,6 @@ from .devices import DeviceError, read_cdl
 from .handcheck import HandCheckError, gate_sweep, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "cells" / "mcml_and2" / "mcml_and2.cdl"
 CELL = "mcml_and2"
 TAIL = "MT"
 LOWER = "MA"
@@ -78,13 +77,16 @@ def check(hand, simulated, tolerance=TOLERANCE):
 def currents(device, source, drain, gates, temp, folder):
     """(VGS, drain current) of one kit NMOS at each gate voltage, with the source and drain held, tt models."""
     bias = {"d": drain, "s": source, "b": 0}
-    found = gate_sweep(folder, "one NMOS of mcml_and2 at two gate voltages", temp, ("sg13_lv_nmos", *device), bias, gates)
+    found = gate_sweep(folder, "one NMOS of the cell at two gate voltages", temp, ("sg13_lv_nmos", *device), bias, gates)
     return [(gate - source, -current) for gate, current in zip(gates, found)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snic.and2check")
-    parser.add_argument("log", help="run.log of the and2_swing bench at tt")
+    parser.add_argument("log", help="run.log of the cell's swing bench at tt")
+    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--tail", default=TAIL, help="the tail device that the bench's figures describe")
+    parser.add_argument("--lower", default=LOWER, help="the lower pair's device that is on at that point")
     parser.add_argument("--temp", type=float, default=25)
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
     args = parser.parse_args(argv)
@@ -95,8 +97,8 @@ def main(argv=None):
             raise HandCheckError(f"there is no file {path}")
         found = read_figures(path.read_text(errors="replace"), FIGURES)
         try:
-            schematic = read_cdl(SCHEMATIC, CELL)
-            tail, lower = size(schematic, TAIL), size(schematic, LOWER)
+            schematic = read_cdl(ROOT / "cells" / args.cell / f"{args.cell}.cdl", args.cell)
+            tail, lower = size(schematic, args.tail), size(schematic, args.lower)
         except DeviceError as error:
             raise HandCheckError(str(error)) from None
         current = found["tail_ua"] * 1e-6
@@ -111,7 +113,7 @@ def main(argv=None):
             beta, lower_threshold = triode_fit(points, TRIODE_DRAIN)
             drop = hand_drop(current, found["lower_gate"], beta, lower_threshold)
     except HandCheckError as error:
-        print(f"mcml_and2 hand check: error: {error}", file=sys.stderr)
+        print(f"{args.cell} hand check: error: {error}", file=sys.stderr)
         return 2
 
     results = []
@@ -122,7 +124,7 @@ def main(argv=None):
     ):
         held = check(hand, simulated, args.tolerance)
         results.append(held)
-        print(f"mcml_and2 hand check of the {name} {'holds' if held else 'FAILS'}: simulated {simulated * 1e3:.1f} mV, "
+        print(f"{args.cell} hand check of the {name} {'holds' if held else 'FAILS'}: simulated {simulated * 1e3:.1f} mV, "
               f"{note}: {hand * 1e3:.1f} mV, allowed {args.tolerance * 100:.0f} %")
     return 0 if all(results) else 1
 

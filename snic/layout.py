@@ -230,6 +230,10 @@ class Cell:
         self.label(net, METAL2, shape)
         return x
 
+    def name_net(self, net, layer, x, y):
+        """A text label alone, which names an inner net for probes and makes no pin."""
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, x, y))
+
     def label(self, net, layer, shape):
         self.top.shapes(self.layout.layer(*PIN[layer])).insert(shape)
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, shape.center().x, shape.center().y))
@@ -401,16 +405,20 @@ def assign_tracks(segments, tracks, allowed, zone):
     return chosen
 
 
-PIN_TRACKS = {"in": None, "low": [N_TRACKS[0]], "p1": [P_TRACKS[1]], "p2": [P_TRACKS[2]]}
+PIN_TRACKS = {"in": None, "jump": None, "low": [N_TRACKS[0]], "p1": [P_TRACKS[1]], "p2": [P_TRACKS[2]]}
+# a jump's Metal2 ends this far inside the nearest pin; further jumps step a riser pitch inwards, since Magic
+# joins Via2 cuts at the minimum space, as those of two jumps on neighbouring tracks would be
+JUMP_INSET = 0.5
 
 
-def route_rows(cell, nmos, pmos, pins=(), pin_track=1):
+def route_rows(cell, nmos, pmos, pins=(), pin_track=1, names=()):
     """Places two rows of devices and wires every net: Metal1 columns up or down to a Metal2 track of each row,
     Metal3 risers between the rows, rails and bias tracks directly.
 
     pins lists (net, side, track) for pins at the left or right end of the rows: track "in" is a track inside the
     pin span, which only the pin next to the devices may take, "low" the lowest NMOS track, which passes under
-    the other pins, and "p1" or "p2" a PMOS track above the pin span."""
+    the other pins, "p1" or "p2" a PMOS track above the pin span, and "jump" a track inside the span that hops
+    over the pins nearer the devices on Metal3. names lists inner nets that get a text label on their NMOS track."""
     for net, side, kind in pins:
         if side not in ("left", "right") or kind not in PIN_TRACKS:
             raise LayoutError(f"the pin {net} asks for side {side} and track {kind}")
@@ -429,6 +437,13 @@ def route_rows(cell, nmos, pmos, pins=(), pin_track=1):
         cell.set_width(math.ceil((end + 0.2) / template.SITE))
     right_limit = min(pin_x[net] for net, _, _ in right_pins) if right_pins else None
     kinds = {net: kind for net, _, kind in pins}
+    jump_x, clearance = {}, {}
+    for side, limit, sense in (("left", left_limit, 1), ("right", right_limit, -1)):
+        jumps = [net for net, where, kind in pins if where == side and kind == "jump"]
+        for index, net in enumerate(jumps):
+            jump_x[net] = limit + sense * (JUMP_INSET + index * RISER_PITCH)
+        clearance[side] = JUMP_INSET + len(jumps) * RISER_PITCH + 0.2 if jumps else 0.6
+    left_clearance, right_clearance = clearance["left"], clearance["right"]
     terminals = terminals_of(cell)
 
     # rails and bias tracks
@@ -476,7 +491,8 @@ def route_rows(cell, nmos, pmos, pins=(), pin_track=1):
 
         candidates = sorted({round(x + step * RISER_PITCH, 3) for x in lower + upper for step in range(-4, 5)}, key=lambda x: (cost(x), x))
         fit = [x for x in candidates if all(abs(x - other) >= RISER_PITCH - 1e-6 for other in spots)
-               and (left_limit is None or x > left_limit + 0.6) and (right_limit is None or x < right_limit - 0.6)
+               and (left_limit is None or x > left_limit + left_clearance)
+               and (right_limit is None or x < right_limit - right_clearance)
                and 0.4 < x < cell.width - 0.4]
         if not fit:
             raise LayoutError(f"no room for the riser of {net}")
@@ -493,7 +509,10 @@ def route_rows(cell, nmos, pmos, pins=(), pin_track=1):
             kind = kinds.get(net)
             if kind is not None and (zone == "p") == kind.startswith("p"):
                 half = template.PIN_WIDTH / 2
-                left, right = min(left, pin_x[net] - half), max(right, pin_x[net] + half)
+                if net in jump_x:
+                    left, right = min(left, jump_x[net] - PAD_UPPER[0]), max(right, jump_x[net] + PAD_UPPER[0])
+                else:
+                    left, right = min(left, pin_x[net] - half), max(right, pin_x[net] + half)
                 allowed[net] = PIN_TRACKS[kind] or [
                     y for y in tracks if template.PIN_BOTTOM + 0.1 <= y <= template.PIN_TOP - 0.1]
             segments[net] = (left, max(right, left + SEGMENT_MIN))
@@ -506,6 +525,14 @@ def route_rows(cell, nmos, pmos, pins=(), pin_track=1):
                 cell.rect(METAL1, one.stripe(y - PAD_METAL1[0], y + PAD_METAL1[0]))
                 cell.via(one.x, y, along="y", upper_along="x")
 
+    # inner nets named for probes
+    for net in names:
+        found = [(left, right, y) for one, left, right, y in drawn if one == net and y in N_TRACKS]
+        if not found:
+            raise LayoutError(f"the inner net {net} has no NMOS track to name")
+        left, right, y = found[0]
+        cell.name_net(net, METAL2, round((left + right) / 2, 3), y)
+
     # pins, each reaching its own track, and no other net's track near one
     half, space = template.PIN_WIDTH / 2, template.METAL2_SPACE
     reaches = {}
@@ -514,6 +541,12 @@ def route_rows(cell, nmos, pmos, pins=(), pin_track=1):
         inside = template.PIN_BOTTOM <= y <= template.PIN_TOP
         reaches[net] = (min(y, template.PIN_BOTTOM), max(y, template.PIN_TOP))
         cell.pin(net, round((pin_x[net] - template.SITE / 2) / template.SITE), reach=None if inside else y)
+        if net in jump_x:
+            for x in (pin_x[net], jump_x[net]):
+                cell.rect(VIA2, box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
+            reach = VIA_HALF + 0.05
+            cell.rect(METAL3, box(min(pin_x[net], jump_x[net]) - reach, y - template.PIN_WIDTH / 2,
+                                  max(pin_x[net], jump_x[net]) + reach, y + template.PIN_WIDTH / 2))
     for net, left, right, y in drawn:
         for other, (bottom, top) in reaches.items():
             x = pin_x[other]
@@ -564,66 +597,12 @@ def build(name, root=ROOT):
     return cell.write(root / "build" / "gds" / f"{name}.gds")
 
 
-def abutment(names, out, root=ROOT, offsets=(0, 1, 3)):
-    """One layout of every pair of cells side by side in N and FN, and of every pair across a shared VSS and
-    a shared VDD rail, the other cell flipped, mirrored or not, and shifted by whole sites."""
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell("abutment")
-    masters = {}
-    for name in names:
-        source = db.Layout()
-        path = root / "build" / "gds" / f"{name}.gds"
-        if not path.is_file():
-            raise LayoutError(f"no layout at {path}")
-        source.read(str(path))
-        master = layout.create_cell(name)
-        master.copy_tree(source.cell(name))
-        masters[name] = (master, db.Region(source.cell(name).begin_shapes_rec(source.layer(*BOUNDARY))).bbox().to_dtype(source.dbu).width())
-    height, apart = template.HEIGHT, 10.0
-
-    def put(name, x, y, mirror=False, flip=False):
-        master, width = masters[name]
-        turn = TURNS[mirror, flip]
-        shift = db.DVector(x + (width if mirror else 0), y + (height if flip else 0))
-        top.insert(db.DCellInstArray(master.cell_index(), db.DCplxTrans(shift) * turn))
-
-    x = 0.0
-    for first in names:
-        for second in names:
-            for mirrors in ((False, False), (False, True), (True, False), (True, True)):
-                put(first, x, 0, mirror=mirrors[0])
-                put(second, x + masters[first][1], 0, mirror=mirrors[1])
-                x += masters[first][1] + masters[second][1] + apart
-    x = 0.0
-    for first in names:
-        for second in names:
-            for offset in offsets:
-                for mirror in (False, True):
-                    shift = offset * template.SITE
-                    put(first, x, 3 * height + apart)
-                    put(second, x + shift, 2 * height + apart, mirror=mirror, flip=True)
-                    put(second, x + shift, 4 * height + apart, mirror=mirror, flip=True)
-                    x += max(masters[first][1], masters[second][1] + shift) + apart
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snic.layout", description="Draws a cell's layout into build/gds.")
-    parser.add_argument("cell", nargs="+")
-    parser.add_argument("--abutment", action="store_true",
-                        help="lay the drawn cells out side by side and across shared rails in build/gds/abutment.gds")
+    parser.add_argument("cell")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.abutment:
-            path = abutment(arguments.cell, ROOT / "build" / "gds" / "abutment.gds")
-        elif len(arguments.cell) > 1:
-            raise LayoutError("one cell at a time")
-        else:
-            path = build(arguments.cell[0])
+        path = build(arguments.cell)
     except (LayoutError, devices.DeviceError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -4,12 +4,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, template
+from . import template
 
 ROOT = Path(__file__).resolve().parent.parent
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VDD": "POWER", "VDDC": "POWER", "VSS": "GROUND"}
 UPPER_METALS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
+SPACES = {template.METAL1: template.METAL1_SPACE, template.METAL2: template.METAL2_SPACE, template.METAL3: template.METAL3_SPACE}
 
 
 class LefError(RuntimeError):
@@ -30,8 +31,11 @@ def rectangles(region):
     return sorted(found, key=lambda one: (one.bottom, one.left, one.top, one.right))
 
 
-def abstract(gds, name, ports, directions=None, source=None):
-    """The LEF text of one cell: a block of its boundary's size, a PIN for every port and OBS for the other metal."""
+def abstract(gds, name, ports, directions=None, source=None, blanket=False):
+    """The LEF text of one cell: a block of its boundary's size, a PIN for every port and OBS for the other metal.
+
+    With blanket, the OBS of each metal that the cell uses is its whole outline less the pins, each grown by the
+    layer's spacing, so that a large block's abstract stays a few rectangles a layer and its pins stay reachable."""
     layout = db.Layout()
     layout.read(str(gds))
     if not layout.has_cell(name):
@@ -100,7 +104,13 @@ def abstract(gds, name, ports, directions=None, source=None):
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
     for layer, region in metals.items():
-        left = rectangles(region - covered[layer])
+        if not blanket:
+            left = rectangles(region - covered[layer])
+        elif region.is_empty():
+            left = []
+        else:
+            clearance = round(SPACES[layer] / scale)
+            left = rectangles(db.Region(outline) - covered[layer].sized(clearance))
         if left:
             lines.append(f"    LAYER {names[layer]} ;")
             lines += [f"      RECT {rect(piece, scale)} ;" for piece in left]
@@ -112,12 +122,38 @@ def rect(piece, scale):
     return " ".join(number(value * scale) for value in (piece.left, piece.bottom, piece.right, piece.top))
 
 
-def build(name, out=None, root=ROOT):
-    schematic = devices.read_cdl(root / "cells" / name / f"{name}.cdl", name)
+def interface(path, name):
+    """A subcircuit's ports and PININFO directions. The body is not read, since a block's holds subcircuit calls."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"no schematic at {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, directions = None, {}
+    for words in map(str.split, lines):
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is None or not words:
+            continue
+        elif words[0].lower() == ".ends":
+            break
+        elif words[0].lower() == "*.pininfo":
+            directions |= {port: direction.upper() for port, _, direction in (word.partition(":") for word in words[1:])}
+    if ports is None:
+        raise LefError(f"{path} has no subcircuit {name}")
+    return ports, directions
+
+
+def build(name, out=None, root=ROOT, blanket=False):
+    ports, directions = interface(root / "cells" / name / f"{name}.cdl", name)
     gds = root / "build" / "gds" / f"{name}.gds"
     if not gds.is_file():
         raise LefError(f"no layout at {gds}; run python3 -m snic.layout {name} first")
-    text = abstract(gds, name, schematic.ports, schematic.directions, source=gds.relative_to(root))
+    text = abstract(gds, name, ports, directions, source=gds.relative_to(root), blanket=blanket)
     out = Path(out) if out else root / "build" / "lef" / f"{name}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -128,10 +164,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snic.lef", description="Writes a cell's LEF abstract from its layout.")
     parser.add_argument("cell")
     parser.add_argument("--out", help="the LEF file to write (default build/lef/CELL.lef)")
+    parser.add_argument("--blanket", action="store_true",
+                        help="obstruct the whole outline on each metal used, but for the pins, as for a large block")
     arguments = parser.parse_args(argv)
     try:
-        path = build(arguments.cell, arguments.out)
-    except (LefError, devices.DeviceError) as error:
+        path = build(arguments.cell, arguments.out, blanket=arguments.blanket)
+    except LefError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(path)

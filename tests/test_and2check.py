@@ -85,9 +85,15 @@ def test_a_missing_log_fails(tmp_path):
 
 
 def test_the_kit_gives_a_tail_in_saturation(tmp_path):
-    schematic = read_cdl(and2check.SCHEMATIC, and2check.CELL)
+    schematic = read_cdl(and2check.ROOT / "cells" / "mcml_and2" / "mcml_and2.cdl", "mcml_and2")
     points = and2check.currents(and2check.size(schematic, "MT"), 0.0, 0.55, (0.405, 0.505), 25, tmp_path)
     beta, threshold = and2check.square_law_fit(points)
     assert 0.1 < threshold < 0.4
     assert 20e-6 < beta < 5e-3
     assert not math.isnan(beta)
+
+
+def test_a_device_the_cell_does_not_have_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("tail_vbn = 0.45\ntail_node = 0.5\ntail_vdsat = 0.2\ntail_ua = 20\nlower_gate = 0.6\nlower_drop = 0.03\n")
+    assert and2check.main([str(log), "--cell", "mcml_ao21", "--tail", "MT"]) == 2

@@ -59,15 +59,15 @@ def test_ripple_is_the_peak_over_one_tail_in_both_orders(tmp_path):
 @pytest.mark.parametrize("fanout", [1, 4, 8])
 @pytest.mark.parametrize("load_gain", [1, -1])
 def test_ripple_follows_the_fan_out_above_and_below(tmp_path, fanout, load_gain):
-    # each load input of 0.4 fF takes 0.4 fF x 0.3 V / 200 ps on each wire at an edge, 6 % of the tail
-    # for the pair, and the stand-in adds it to its supply current or takes it away; the edge is four
-    # times the bench's 10 ps time step, as a real edge is many times more
+    # each load input of 0.4 fF takes 0.4 fF x 0.3 V / 800 ps on each wire at an edge, 1.5 % of the tail
+    # for the pair, and the stand-in adds it to its supply current or takes it away; the stand-in's
+    # edge starts at full slope, so it must be many of the bench's 20 ps steps long for its peak to be read
     ripple = figures(run("ripple", tmp_path, fanout=fanout, load_gain=load_gain, input_c=0.4e-15,
-                         rise_r=4e3, fall_r=4e3), "ripple_pct")
+                         rise_r=16e3, fall_r=16e3), "ripple_pct")
     assert len(ripple) == 2
     above, below = ripple
     worst, other = (above, below) if load_gain > 0 else (below, above)
-    assert worst == pytest.approx(6.0 * fanout, rel=0.05)
+    assert worst == pytest.approx(1.5 * fanout, rel=0.05)
     assert other < 0.01
 
 
@@ -80,7 +80,7 @@ def test_a_run_without_a_fan_out_fails(tmp_path):
 
 def test_delay_is_taken_at_the_crossings_of_each_edge(tmp_path):
     # a single pole behind a switch crosses half way after ln 2 time constants of 50 fF, which are many
-    # times the bench's 10 ps time step
+    # times the bench's 20 ps time step
     text = run("ripple", tmp_path, rise_r=4e3, fall_r=8e3)
     assert figures(text, "delay_rise_ps") == [pytest.approx(4e3 * 50e-3 * math.log(2), rel=0.03)]
     assert figures(text, "delay_fall_ps") == [pytest.approx(8e3 * 50e-3 * math.log(2), rel=0.03)]
@@ -224,7 +224,7 @@ def test_and2_swing_compares_each_low_level_of_y_with_that_of_y_n(tmp_path, low_
 
 def test_and2_swing_gives_no_headroom_for_a_tail_that_cannot_carry_the_current(tmp_path):
     text = run("and2_swing", tmp_path)
-    assert "error: the tail probe copy" in text
+    assert "error: the tail copies do not carry" in text
     assert figures(text, "stack_headroom") == []
     assert len(figures(text, "tail_current_ua")) == 4
 
@@ -252,9 +252,10 @@ def test_and2_ripple_gives_a_stuck_gate_no_share_of_its_swing(tmp_path):
 
 
 def test_and2_ripple_takes_the_delay_from_the_input_that_switches(tmp_path):
-    # a single pole of 50 fF behind a switch crosses half way after ln 2 time constants, 4 and 8 kohm
-    text = run("and2_ripple", tmp_path, tail_w=6e-6, rise_r=4e3, fall_r=8e3)
-    rise, fall = 4e3 * 50e-3 * math.log(2), 8e3 * 50e-3 * math.log(2)
+    # a single pole of 50 fF behind a switch crosses half way after ln 2 time constants, 16 and 32 kohm;
+    # the stand-in switches at once, so its edge is made many of the bench's 30 ps steps long
+    text = run("and2_ripple", tmp_path, tail_w=6e-6, rise_r=16e3, fall_r=32e3)
+    rise, fall = 16e3 * 50e-3 * math.log(2), 32e3 * 50e-3 * math.log(2)
     assert sorted(figures(text, "delay_a_ps")) == [pytest.approx(rise, rel=0.05), pytest.approx(fall, rel=0.05)]
     assert sorted(figures(text, "delay_b_ps")) == [pytest.approx(rise, rel=0.05), pytest.approx(fall, rel=0.05)]
 

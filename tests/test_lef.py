@@ -2,9 +2,10 @@ import re
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from snic import lef
+from snic import lef, template
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import small_block  # noqa: E402
@@ -38,3 +39,29 @@ def test_a_block_without_boundary_fails(tmp_path):
     gds = small_block.build(tmp_path / "small_block.gds")
     with pytest.raises(lef.LefError, match="no cell other"):
         lef.abstract(gds, "other", small_block.PORTS)
+
+
+def test_a_blanket_abstract_obstructs_the_outline_but_the_pins(tmp_path):
+    text = lef.abstract(small_block.build(tmp_path / "small_block.gds"), "small_block", small_block.PORTS, blanket=True)
+    assert re.search(r"PIN A\n.*?RECT 0.62 2.1 0.82 5.46 ;", text, re.S)
+    obstructions = re.search(r"  OBS\n(.*?)  END\n", text, re.S).group(1)
+    assert obstructions == ("    LAYER Metal1 ;\n"
+                            "      RECT 0 0.4 1.44 7.16 ;\n"
+                            "    LAYER Metal2 ;\n"
+                            "      RECT 0 0 1.44 1.89 ;\n"
+                            "      RECT 0 1.89 0.41 5.67 ;\n"
+                            "      RECT 1.03 1.89 1.44 7.56 ;\n"
+                            "      RECT 0 5.67 1.03 7.56 ;\n")
+
+
+def test_a_blanket_abstract_is_the_same_for_every_inner_wire(tmp_path):
+    gds = small_block.build(tmp_path / "small_block.gds")
+    first = lef.abstract(gds, "small_block", small_block.PORTS, blanket=True)
+    layout = db.Layout()
+    layout.read(str(gds))
+    wires = layout.cell("small_block").shapes(layout.layer(*template.METAL1))
+    for y in (1.0, 1.5, 2.0, 4.0, 5.0):
+        wires.insert(db.DBox(0.3, y, 1.1, y + 0.2))
+    layout.write(str(gds))
+    assert lef.abstract(gds, "small_block", small_block.PORTS, blanket=True) == first
+    assert lef.abstract(gds, "small_block", small_block.PORTS) != first

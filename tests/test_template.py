@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from snic import template
+from snic import abut, template
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,12 +19,13 @@ def test_template_lines_sit_on_tracks():
         assert value / template.TRACK == pytest.approx(round(value / template.TRACK))
 
 
-def test_every_abstract_is_whole_sites_wide_and_one_row_high():
+def test_every_abstract_is_whole_sites_wide_and_one_row_high_but_the_array():
     sizes = re.findall(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", "".join(path.read_text() for path in sorted((ROOT / "lef").glob("*.lef"))), re.S)
     assert sizes, "no LEF abstract in lef/"
     for name, width, height in sizes:
+        rows = abut.STACK_ROWS + 1 if name == abut.NAME else 1
         assert template.sites(float(width)) >= template.MIN_SITES, name
-        assert float(height) == pytest.approx(template.HEIGHT), name
+        assert float(height) == pytest.approx(rows * template.HEIGHT), name
 
 
 @pytest.mark.parametrize("width", [0.48, 4.8, 8.64])

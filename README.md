@@ -23,13 +23,17 @@ and Python 3.10 or later with its venv module. The first `make` creates a virtua
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every view from source: the layouts in build/gds and the LEF abstracts in build/lef |
+| `make` | builds every view from source: the layouts in build/gds, the LEF abstracts in build/lef, the abutment array mcml_abut and its schematic, and the benches that scripts write, in build/benches |
 | `make test` | rebuilds every view, runs pytest, then `signoff run signoff/mcml.toml` whole, and prints signoff/pending |
 | `make lef-update` | copies the rebuilt LEF abstracts into lef/ for a commit |
+| `make abut-update` | copies the rebuilt schematic of mcml_abut into cells/mcml_abut for a commit |
+| `python3 benches/two_level_swing.py CELL` | writes the swing bench of mcml_and2, mcml_xor2 or mcml_ao21 (CELL and2, xor2 or ao21) |
+| `python3 benches/ao21_ripple.py` | writes the ripple bench of mcml_ao21 |
 | `python3 study/ripple_terms.py` | the ripple study, outside CI: the ripple bench with one element at a time made ideal |
 | `python3 study/gate_style.py --buffer NETLIST` | the gate-style study, outside CI: the ripple bench with each candidate's devices added to an extraction of mcml_buf without a filter |
 | `python3 study/two_level.py [--topology NAME ...]` | the two-level topologies of mcml_and2 behind the filter on schematics, driven and loaded by the extracted mcml_buf, outside CI |
-| `python3 study/mismatch_terms.py [--cell CELL] [GROUP ...]` | the mismatch study, outside CI: a cell's mismatch rows over signoff's 30 samples on the schematics, with one group of devices at a time without mismatch (mcml_buf at tt, mcml_and2 cold at ss, or mcml_and2_tt) |
+| `python3 study/mismatch_terms.py [--cell CELL] [GROUP ...]` | the mismatch study, outside CI: a cell's mismatch rows over signoff's 30 samples on the schematics, with one group of devices at a time without mismatch (mcml_buf at tt; mcml_and2, mcml_xor2 or mcml_ao21 cold at ss; or mcml_and2_tt, mcml_xor2_tt or mcml_ao21_tt) |
+| `python3 study/split_terms.py` | the misses of mcml_xor2 and mcml_ao21 outside the mismatch rows, on signoff's decks and extractions, with one element of the cell at a time made ideal, outside CI |
 
 `make test` fails when signoff fails. Each phase prints its wall time and the core-minutes it used.
 
