@@ -45,7 +45,7 @@ set vdsat_value = $&vdsat
 let copy = abs(v(qtd) - v(xdut.tail))
 set copy_value = $&copy
 
-tran 20p 122n 0 50p
+tran 20p 122n 0 100p
 let icell = v(pcell)
 let itail = v(ptail)
 let supply = -i(vdut)

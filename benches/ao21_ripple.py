@@ -76,7 +76,7 @@ def deck():
         "set vdsat1_value = $&vdsat1",
         "set vdsat2_value = $&vdsat2",
         "",
-        f"tran 20p {stop}n 0 50p",
+        f"tran 20p {stop}n 0 100p",
         "let icell = v(pcell)",
         "let itail = v(ptail)",
         "let supply = -i(vdut)",

@@ -23,7 +23,7 @@ xdut d d_n y y_n vbn vbp vdd ssdut mcml_buf
 
 .control
 set num_threads=1
-tran 1n 7u 0 1n
+tran 1n 7u 0 2n
 let swing = v(y) - v(y_n)
 let swing_ref = v(xbias.vddf) - v(xbias.ref)
 meas tran powered when v(vdd)=v(s90) rise=1

@@ -162,8 +162,10 @@ def deck(key):
         "* each gate: the low level of its true output where it is low against that of its complement where it is low",
         "let swings_off = " + " + ".join(f"(({name}high{cell.label(s)} - {name}low{cell.label(s)}) lt 1m)"
                                          for name, *_ in cell.outputs for s in states),
+        "* a gate that does not switch gives no balance, so the row reads nothing there and fails; no error is",
+        "* echoed, because that would void the run's other figures too",
         "if swings_off gt 0",
-        "  echo \"error: a gate of the cell does not switch\"",
+        "  echo \"a gate of the cell does not switch: no balance\"",
         "else",
     ]
     for name, _, _, function, order in cell.outputs:
@@ -191,7 +193,7 @@ def deck(key):
         "* tails stays inside",
         "let copies_off = " + " + ".join(f"copy{cell.label(s)}" for s in states),
         "if copies_off gt 0",
-        "  echo \"error: the tail copies do not carry the cell's VSS current\"",
+        "  echo \"the tail copies do not carry the cell's VSS current: no stack headroom\"",
         "else",
     ]
     for state in order:

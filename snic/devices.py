@@ -166,8 +166,8 @@ class Schematic:
     devices: dict
 
 
-def read_cdl(path, name):
-    """The subcircuit name of a CDL file: its ports, their PININFO directions and its MOS devices in um."""
+def cdl_lines(path):
+    """A CDL file's lines with continuations joined."""
     path = Path(path)
     if not path.is_file():
         raise DeviceError(f"no schematic at {path}")
@@ -177,6 +177,29 @@ def read_cdl(path, name):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
+
+
+def read_interface(path, name):
+    """A subcircuit's ports and PININFO directions, without reading its body, which may hold subcircuit calls."""
+    ports, directions = None, {}
+    for words in map(str.split, cdl_lines(path)):
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is None or not words:
+            continue
+        elif words[0].lower() == ".ends":
+            break
+        elif words[0].lower() == "*.pininfo":
+            directions |= {port: direction.upper() for port, _, direction in (word.partition(":") for word in words[1:])}
+    if ports is None:
+        raise DeviceError(f"{path} has no subcircuit {name}")
+    return ports, directions
+
+
+def read_cdl(path, name):
+    """The subcircuit name of a CDL file: its ports, their PININFO directions and its MOS devices in um."""
+    lines = cdl_lines(path)
     inside, found = False, None
     for line in lines:
         words = line.split()

@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template
+from .devices import DeviceError, read_interface
 
 ROOT = Path(__file__).resolve().parent.parent
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -122,34 +123,11 @@ def rect(piece, scale):
     return " ".join(number(value * scale) for value in (piece.left, piece.bottom, piece.right, piece.top))
 
 
-def interface(path, name):
-    """A subcircuit's ports and PININFO directions. The body is not read, since a block's holds subcircuit calls."""
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"no schematic at {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports, directions = None, {}
-    for words in map(str.split, lines):
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-        elif ports is None or not words:
-            continue
-        elif words[0].lower() == ".ends":
-            break
-        elif words[0].lower() == "*.pininfo":
-            directions |= {port: direction.upper() for port, _, direction in (word.partition(":") for word in words[1:])}
-    if ports is None:
-        raise LefError(f"{path} has no subcircuit {name}")
-    return ports, directions
-
-
 def build(name, out=None, root=ROOT, blanket=False):
-    ports, directions = interface(root / "cells" / name / f"{name}.cdl", name)
+    try:
+        ports, directions = read_interface(root / "cells" / name / f"{name}.cdl", name)
+    except DeviceError as error:
+        raise LefError(str(error)) from None
     gds = root / "build" / "gds" / f"{name}.gds"
     if not gds.is_file():
         raise LefError(f"no layout at {gds}; run python3 -m snic.layout {name} first")

@@ -457,8 +457,8 @@ def main(argv=None):
         for run in later:
             if variant_blocked(run, first[run.point]):
                 run.error = "no baseline to derive it from"
-        todo = [run for run in later if not run.error]
-        for run in pool.map(lambda run: simulate(run, sources[run.point], first[run.point].figures), todo):
+        remaining = [run for run in later if not run.error]
+        for run in pool.map(lambda run: simulate(run, sources[run.point], first[run.point].figures), remaining):
             print(f"{run.point}, {run.variant}: {run.error or f'{run.seconds:.0f} s'}", file=sys.stderr)
         for run in later:
             runs[run.point, run.variant] = run

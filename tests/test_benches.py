@@ -1,51 +1,10 @@
 import math
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from benchrun import ROOT, bench_sizes, figures, run
 from snic.devices import read_cdl
 
-ROOT = Path(__file__).resolve().parent.parent
-STUBS = ROOT / "tests" / "cases" / "bench_stubs.sp"
-
-
-
-def run(bench, tmp_path, tail_w=None, **params):
-    """The bench's deck around the stand-in cells, with the corner's parameters; returns what it printed.
-    The kit's tt models are included where the bench has kit devices of its own, and tail_w gives the
-    stand-in mcml_buf a kit NMOS of that width as its tail."""
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    head = []
-    if tail_w or any(re.match(r"^x\w+ .* sg13_lv_[np]mos ", line) for line in lines):
-        models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        head = [f".lib {models}/models/cornerMOSlv.lib mos_tt"]
-        init = (models / ".spiceinit").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
-        (tmp_path / ".spiceinit").write_text(init)
-    values = {"vdd": 1.2, "itail": 20e-6, "icell_mcml_buf": 20e-6, "done": 1, "bump": 0, "dip": 0, "fanout": 4,
-              "rise_r": 1e3, "fall_r": 1e3, "input_c": 1e-15, "load_gain": 0,
-              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2, "filter_r": 1, "filter_c": 1e-18,
-              "stub_supply": 20e-6, "iref": 10e-6, "ramp": 10e-9, "mirror": 0, "icell_mcml_and2": 20e-6,
-              "state_step": 0, "low_step": 0}
-    values.update(params)
-    values = {key: value for key, value in values.items() if value is not None}
-    stubs = STUBS.read_text()
-    if tail_w:
-        stubs = stubs.replace("rtail tail vss 1\n", f"xtail tail vbn vss vss sg13_lv_nmos w={tail_w:g} l=3u ng=2\n")
-    deck = [lines[0], *head, ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), stubs]
-    deck += lines[1:]
-    path = tmp_path / f"{bench}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
-    return result.stdout + result.stderr
-
-
-def figures(text, name):
-    return [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)]
 
 
 def test_ripple_is_the_peak_over_one_tail_in_both_orders(tmp_path):
@@ -184,15 +143,6 @@ def test_bias_reports_the_start_up_overshoot_and_its_length(tmp_path):
     assert valid == pytest.approx(0, abs=0.5)
 
 
-def bench_sizes(bench, prefix):
-    """w, l in um and the finger count of a bench's probe copy, from its .param line."""
-    line = next(line for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines() if line.startswith(".param"))
-    values = dict(word.split("=") for word in line.split()[1:])
-    scale = {"u": 1.0, "n": 1e-3}
-    size = [float(values[f"{prefix}_{key}"][:-1]) * scale[values[f"{prefix}_{key}"][-1]] for key in ("w", "l")]
-    return (*size, int(values[f"{prefix}_ng"]))
-
-
 @pytest.mark.parametrize("bench, prefix, device", [("swing", "tail", "MT"), ("dc_switch", "pair", "MA"), ("dc_switch", "pair", "MB")])
 def test_probe_copies_have_the_sizes_of_the_cell(bench, prefix, device):
     # the copies carry the copied device's current whatever their size, so a size that drifts from
@@ -224,7 +174,7 @@ def test_and2_swing_compares_each_low_level_of_y_with_that_of_y_n(tmp_path, low_
 
 def test_and2_swing_gives_no_headroom_for_a_tail_that_cannot_carry_the_current(tmp_path):
     text = run("and2_swing", tmp_path)
-    assert "error: the tail copies do not carry" in text
+    assert "the tail copies do not carry the cell's VSS current: no stack headroom" in text
     assert figures(text, "stack_headroom") == []
     assert len(figures(text, "tail_current_ua")) == 4
 
