@@ -19,12 +19,12 @@ bswing mean_swing 0 v = (v(high_swing) + v(y_n) - v(y)) / 2
 
 * one walk for both sweeps
 * the swept gates are independent in dc, so one walk carries both sweeps and is solved from
-* scratch once: twenty points take vdiff from 0 to -0.6 and vs from the swing to 0.05, then both
-* run in steps of 2 mV, vdiff to 0.6 and vs to 0.7
+* scratch once: twenty points take vdiff from 0 to -0.4 and vs from the swing to 0.05, then both
+* run in steps of 2 mV, vdiff to 0.4 and vs to 0.7
 vwalk walk 0 0
-bdiff dn 0 v = pwl(v(walk), 0, 0, 20, -0.6, 620, 0.6)
-bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 620, 0.7) +
-+ pwl(v(walk), 0, 1, 20, 0, 620, 0) * (v(mean_swing) - 0.05)
+bdiff dn 0 v = pwl(v(walk), 0, 0, 20, -0.4, 420, 0.4)
+bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 420, 0.7) +
++ pwl(v(walk), 0, 1, 20, 0, 420, 0) * (v(mean_swing) - 0.05)
 
 * sweeps of each level, both drains held at the crossing level and the other level's input held so
 * that the swept pair steers between Y and Y_N; the lower pair is driven unshifted
@@ -51,7 +51,7 @@ xmx vdd mx_n vdd mx_n mxy mxyn vbn vbp vdd smx mcml_and2
 
 * probe copy of the upper pair's on device, for VDSAT only, as in the dc_switch bench; its loop starts
 * at a thousandth of its gain and is at full gain from the first point of the sweeps on
-bloop_q loop_q 0 v = exp(pwl(v(walk), 0, -6.9, 20, 0, 620, 0))
+bloop_q loop_q 0 v = exp(pwl(v(walk), 0, -6.9, 20, 0, 420, 0))
 eqs qs 0 xmx.s1 0 1
 fq 0 qd vssmx 1
 bqg qg 0 v = v(vdd) + 0.2 * tanh(5e3 * v(loop_q) * (v(qd) - v(mx_n)))
@@ -59,6 +59,9 @@ xq qd qg qs 0 sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} mm_ok=0
 
 .control
 set num_threads=1
+
+* direct newton never finds an operating point of this deck
+option noopiter
 save all @n.xq.nsg13_lv_nmos[vdss]
 
 * swing with Y high, then the walk with Y low
@@ -68,7 +71,7 @@ let supply = v(vdd)
 alter vhigh dc = swing_high
 alter vda dc = 0
 alter vda_n dc = supply
-dc vwalk 0 620 1
+dc vwalk 0 420 1
 
 let swing_high = v(high_swing)[0]
 let swing_low = v(y_n)[0] - v(y)[0]
@@ -78,10 +81,10 @@ print swing
 * input of each level that steers 98 % of the tail to either side
 let steer_b = (i(vyb) - i(vynb)) / i(vssb)
 let steer_a = (i(vya) - i(vyna)) / i(vssa)
-meas dc vsw_up_b find v(dn) when steer_b=0.96 from=20 to=620
-meas dc vsw_down_b find v(dn) when steer_b=-0.96 from=20 to=620
-meas dc vsw_up_a find v(dn) when steer_a=0.96 from=20 to=620
-meas dc vsw_down_a find v(dn) when steer_a=-0.96 from=20 to=620
+meas dc vsw_up_b find v(dn) when steer_b=0.96 from=20 to=420
+meas dc vsw_down_b find v(dn) when steer_b=-0.96 from=20 to=420
+meas dc vsw_up_a find v(dn) when steer_a=0.96 from=20 to=420
+meas dc vsw_down_a find v(dn) when steer_a=-0.96 from=20 to=420
 
 let vds_on = v(mx_n) - v(xmx.s1)
 let headroom = vds_on - @n.xq.nsg13_lv_nmos[vdss]

@@ -25,12 +25,12 @@ bcmy cmy 0 v = v(vdd) - (v(swing_y_high) + v(y_n) - v(y)) / 4
 bholdx holdx 0 v = (v(swing_x_high) + v(xdut.x_n) - v(xdut.x)) / 2
 bholdy holdy 0 v = (v(swing_y_high) + v(y_n) - v(y)) / 2
 
-* one walk sweeps every level at once on 2 mV steps: the input difference from -0.6 V to 0.6 V, and
+* one walk sweeps every level at once on 2 mV steps: the input difference from -0.4 V to 0.4 V, and
 * the upper edges from 0.05 V to 0.7 V once the probe copies' loops are up. The swept instances
 * share only gate nets and ideal sources, so no sweep moves another
 vwalk walk 0 0
-bdiff dn 0 v = pwl(v(walk), 0, -0.6, 600, 0.6)
-bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 600, 0.7)
+bdiff dn 0 v = pwl(v(walk), 0, -0.4, 400, 0.4)
+bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 400, 0.7)
 
 * sweeps of each level at its gate's crossing level, both drains held there and the gate's other
 * level held so that the swept pair steers between the output and its complement. Each swept input
@@ -110,14 +110,14 @@ alter vswing_x_high dc = $swing_x_high
 alter vswing_y_high dc = $swing_y_high
 alter vda dc = 0
 alter vda_n dc = $&supply
-dc vwalk 0 600 1
+dc vwalk 0 400 1
 let swing_x = v(xdut.x_n)[0] - v(xdut.x)[0]
 let swing_y = v(y_n)[0] - v(y)[0]
 set swing_x_low = $&swing_x
 set swing_y_low = $&swing_y
 echo "ao21 swings, high and low: X $swing_x_high $swing_x_low, Y $swing_y_high $swing_y_low"
 
-* input of each level that steers 98 % of its tail to either side, on the 2 mV grid from -0.6 V as
+* input of each level that steers 98 % of its tail to either side, on the 2 mV grid from -0.4 V as
 * in the dc_switch bench; none is printed unless all eight were found
 let steer_a1 = (i(vxna1) - i(vxa1)) / (i(vxa1) + i(vxna1))
 let steer_a2 = (i(vxna2) - i(vxa2)) / (i(vxa2) + i(vxna2))

@@ -17,12 +17,12 @@ bswing mean_swing 0 v = (v(high_swing) + v(y_n) - v(y)) / 2
 
 * one walk for both sweeps
 * the swept gates are independent in dc, so one walk carries both sweeps and is solved from
-* scratch once: twenty points take vdiff from 0 to -0.6 and vs from the swing to 0.05, then both
-* run in steps of 2 mV, vdiff to 0.6 and vs to 0.7
+* scratch once: twenty points take vdiff from 0 to -0.4 and vs from the swing to 0.05, then both
+* run in steps of 2 mV, vdiff to 0.4 and vs to 0.7
 vwalk walk 0 0
-bdiff dn 0 v = pwl(v(walk), 0, 0, 20, -0.6, 620, 0.6)
-bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 620, 0.7) +
-+ pwl(v(walk), 0, 1, 20, 0, 620, 0) * (v(mean_swing) - 0.05)
+bdiff dn 0 v = pwl(v(walk), 0, 0, 20, -0.4, 420, 0.4)
+bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 420, 0.7) +
++ pwl(v(walk), 0, 1, 20, 0, 420, 0) * (v(mean_swing) - 0.05)
 
 * pair sweep with both drains held at the crossing level
 bcm cm 0 v = v(vdd) - v(mean_swing) / 2
@@ -47,8 +47,8 @@ xmx vdd mx_n mxy mxyn vbn vbp vdd smx mcml_buf
 * point, and are at full gain wherever they are read; the pair copy reaches it only near vdiff = 0,
 * since at full gain it locks at its limit beyond about 0.5 V and the walk back from there starts
 * from scratch
-bloop_q loop_q 0 v = exp(pwl(v(walk), 0, -6.9, 20, 0, 620, 0))
-bloop_b loop_b 0 v = exp(pwl(v(walk), 0, -6.9, 310, -6.9, 320, 0, 620, 0))
+bloop_q loop_q 0 v = exp(pwl(v(walk), 0, -6.9, 20, 0, 420, 0))
+bloop_b loop_b 0 v = exp(pwl(v(walk), 0, -6.9, 210, -6.9, 220, 0, 420, 0))
 eqs qs 0 xmx.tail 0 1
 fq 0 qd vssmx 1
 bqg qg 0 v = v(vdd) + 0.2 * tanh(5e3 * v(loop_q) * (v(qd) - v(mx_n)))
@@ -60,6 +60,9 @@ xqb bd bg bs 0 sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} mm_ok=0
 
 .control
 set num_threads=1
+
+* direct newton never finds an operating point of this deck
+option noopiter
 save all @n.xq.nsg13_lv_nmos[vdss] @n.xqb.nsg13_lv_nmos[gm] @n.xqb.nsg13_lv_nmos[ids]
 
 * swing with Y high, then the walk with Y low
@@ -69,7 +72,7 @@ let supply = v(vdd)
 alter vhigh dc = swing_high
 alter vda dc = 0
 alter vda_n dc = supply
-dc vwalk 0 620 1
+dc vwalk 0 420 1
 
 let swing_high = v(high_swing)[0]
 let swing_low = v(y_n)[0] - v(y)[0]
@@ -77,10 +80,10 @@ let swing = (swing_high + swing_low) / 2
 print swing
 
 * square-law overdrive that gives the device's gm at half the tail current, at vdiff = 0
-let copy_off = abs(v(bd)[320] - v(cm)[320])
+let copy_off = abs(v(bd)[220] - v(cm)[220])
 let ids = @n.xqb.nsg13_lv_nmos[ids]
 let gm = @n.xqb.nsg13_lv_nmos[gm]
-let vov_pair = 2 * ids[320] / gm[320]
+let vov_pair = 2 * ids[220] / gm[220]
 let vfull_square_law = sqrt(2) * vov_pair
 if copy_off gt 1m
   echo "error: the pair probe copy did not settle on half the tail current at the crossing level"
@@ -90,8 +93,8 @@ end
 
 * input that steers 98 % of the tail to either side
 let steer = (i(vy) - i(vyn)) / i(vsssw)
-meas dc vsw_up find v(dn) when steer=0.96 from=20 to=620
-meas dc vsw_down find v(dn) when steer=-0.96 from=20 to=620
+meas dc vsw_up find v(dn) when steer=0.96 from=20 to=420
+meas dc vsw_down find v(dn) when steer=-0.96 from=20 to=420
 
 let vds_on = v(mx_n) - v(xmx.tail)
 let headroom = vds_on - @n.xq.nsg13_lv_nmos[vdss]

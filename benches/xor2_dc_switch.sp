@@ -22,12 +22,12 @@ vswing_high swing_high 0 0
 bcm cm 0 v = v(vdd) - (v(swing_high) + v(y_n) - v(y)) / 4
 bhold hold 0 v = (v(swing_high) + v(y_n) - v(y)) / 2
 
-* one walk sweeps every level at once on 2 mV steps: the input difference from -0.6 V to 0.6 V, and
+* one walk sweeps every level at once on 2 mV steps: the input difference from -0.4 V to 0.4 V, and
 * the upper edge from 0.05 V to 0.7 V once the probe copy's loop is up. The swept instances share
 * only gate nets and ideal sources, so no sweep moves another
 vwalk walk 0 0
-bdiff dn 0 v = pwl(v(walk), 0, -0.6, 600, 0.6)
-bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 600, 0.7)
+bdiff dn 0 v = pwl(v(walk), 0, -0.4, 400, 0.4)
+bs s 0 v = pwl(v(walk), 0, 0.05, 20, 0.05, 345, 0.7, 400, 0.7)
 
 * sweeps of each level, both drains held at the crossing level and the other level's input held so
 * that the swept pair steers between Y and Y_N; the lower pair is driven unshifted. With A high, B
@@ -77,7 +77,7 @@ set swing_high = $&swing
 alter vswing_high dc = $swing_high
 alter vda dc = 0
 alter vda_n dc = $&supply
-dc vwalk 0 600 1
+dc vwalk 0 400 1
 let swing = v(y_n)[0] - v(y)[0]
 set swing_low = $&swing
 let swing = ($swing_high + $swing_low) / 2

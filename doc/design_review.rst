@@ -774,8 +774,12 @@ Every bench's time step or sweep step was set from a comparison at its worst poi
      - a coarse sweep and two windows after two operating points / one operating point and one dc walk
      - equal within 2.2 uV; iterations 7,291 to 7,994 / 2,100 to 2,689
      - 76 to 83 / 23 to 32
+   * - the four dc_switch benches, each at tt 125 C 9 uA, ss -40 C 11 uA, tt 25 C 10 uA and sample 3 (the decks of the `.ci/run` of commit 4cd16f6)
+     - the input difference walked over -0.6 to 0.6 V / over -0.4 to 0.4 V on the same 2 mV grid, with direct Newton skipped at the cold start
+     - every printed figure equal in name and order within 0.07 mV (and2_dc_switch at ss, -40 C), the others within 0.2 uV; the largest V_sw,min of any level is 0.25 V; iterations at tt 25 C 2,357 / 1,755 (and2_dc_switch) and 2,650 / 2,274 (ao21_dc_switch)
+     - ao21_dc_switch 31 / 23
 
-The ripple bench of mcml_buf runs with a largest time step of 20 ps, and and2_ripple, xor2_ripple and ao21_ripple with 100 ps, all keeping their print steps of 10 and 20 ps. At 50 ps the figures that rows judge stayed within 0.01 points of ripple, 0.03 points of transition share and 0.3 mV of crossing headroom of those at 30 ps at each bench's worst points, on the extraction of the working tree of the two new cells over commit 4f641ee. At 100 ps the worst ripple of each cell stays within 0.006 points of its value at 50 ps, the least transition share within 0.004 points and the crossing headroom within 0.5 mV, and other ripple values, 4 points or more under the limit, move by up to 0.073 points (rows above, the decks of the `.ci/run` of commit c08042a). The ripple at IREF 11 uA, which no row judges, moved by 0.2 points between 30 and 50 ps and by 0.3 points at 100 ps. The swing benches of the two-level cells solve their states on one dc sweep that walks the states in Gray order and ramps one input at a time, because an operating point solved from scratch takes about 500 Newton iterations by gmin stepping and a step of the walk a few. `python3 benches/two_level_swing.py` writes all three decks. Source stepping in place of gmin stepping (option gminsteps=0) halved the dc_switch bench at tt and 125 C with figures equal within 2 uV, but at ss and -40 C it fell back to a transient operating point and ran for more than 25 CPU minutes without ending, so no bench uses it. The bias bench runs with 2 ns steps (its row above: the slowest settling 1.7 ns under that at 1 ns, against a limit of 1000 ns) and the swing bench's transient with 50 ps, and the dc_switch benches sweep in 2 mV steps, which the swept figures' linear interpolation between points resolves to 0.03 mV. Longer steps were tried and left. With 30, 50 and 100 ps the worst ripple of mcml_buf at ss, -40 C and fan-out 1 fell by 0.09, 0.16 and 0.16 points. With 40, 50 and 100 ps the worst ripple of mcml_and2 at ss, 125 C, fan-out 1 and IREF 11 uA moved by -0.08, +0.20 and -0.11 points, and 100 ps raised its crossing headroom at ss, -40 C and fan-out 8 by 2.5 mV. That peak is sharp: 10 ps gives 14.551 % there, so it carries about 0.06 points of step error at 20 and 30 ps alike. The dc_switch benches were first run as a 20 mV sweep that places each crossing, followed by sweeps on the same 2 mV grid within 30 mV of each place. Every figure came out equal, but each run took 18 to 63 % more CPU, because each dc analysis starts from an operating point that ngspice reaches only by gmin stepping, about 1,500 Newton iterations with the probe copies' loops, while a 2 mV step takes about five. Each dc_switch bench therefore solves one operating point in its first state and then one dc walk in its second, on which every level's input and the upper edge's drain move side by side on the old 2 mV grids after a 20-point prelude. The swept gates are independent in DC, since ideal sources hold their drains and gates. The crossing levels and held inputs are B-sources of the held first-state swing and the live second-state swing, and the probe copies' loops reach full gain only where a copy is read. A second instance for the other state was tried and left, because it draws its own mismatch: in dc_switch at tt and 25 C the swing of samples 1 and 2 moved by 10.6 and 11.3 mV, and in xor2_dc_switch the margins by up to 3.3 mV. The CPU times were taken while other runs shared the machine. The benches' stand-in tests use edges of 200 ps or more where they read a peak or a crossing, since a 50 ps stand-in edge is only a few steps long. The stand-ins switch at once, so the first point after a switch can lag it by up to a largest step, and the fan-out test of the ripple bench and the delay test of and2_ripple use time constants of 800 ps and more for that reason. The ripple bench of mcml_and2 walks all twelve transitions between the four input states, 10 ns apart, because at 7 ns the output at fan-out 8, ss and -40 C ended the state after the fall of A at 78.6 % of its swing.
+The ripple bench of mcml_buf runs with a largest time step of 20 ps, and and2_ripple, xor2_ripple and ao21_ripple with 100 ps, all keeping their print steps of 10 and 20 ps. At 50 ps the figures that rows judge stayed within 0.01 points of ripple, 0.03 points of transition share and 0.3 mV of crossing headroom of those at 30 ps at each bench's worst points, on the extraction of the working tree of the two new cells over commit 4f641ee. At 100 ps the worst ripple of each cell stays within 0.006 points of its value at 50 ps, the least transition share within 0.004 points and the crossing headroom within 0.5 mV, and other ripple values, 4 points or more under the limit, move by up to 0.073 points (rows above, the decks of the `.ci/run` of commit c08042a). The ripple at IREF 11 uA, which no row judges, moved by 0.2 points between 30 and 50 ps and by 0.3 points at 100 ps. The swing benches of the two-level cells solve their states on one dc sweep that walks the states in Gray order and ramps one input at a time, because an operating point solved from scratch takes about 500 Newton iterations by gmin stepping and a step of the walk a few. `python3 benches/two_level_swing.py` writes all three decks. Source stepping in place of gmin stepping (option gminsteps=0) halved the dc_switch bench at tt and 125 C with figures equal within 2 uV, but at ss and -40 C it fell back to a transient operating point and ran for more than 25 CPU minutes without ending, so no bench uses it. The bias bench runs with 2 ns steps (its row above: the slowest settling 1.7 ns under that at 1 ns, against a limit of 1000 ns) and the swing bench's transient with 50 ps, and the dc_switch benches sweep in 2 mV steps over an input difference of -0.4 to 0.4 V, where a level whose V_sw,min lay outside would find no crossing and void the run, which the swept figures' linear interpolation between points resolves to 0.03 mV. Longer steps were tried and left. With 30, 50 and 100 ps the worst ripple of mcml_buf at ss, -40 C and fan-out 1 fell by 0.09, 0.16 and 0.16 points. With 40, 50 and 100 ps the worst ripple of mcml_and2 at ss, 125 C, fan-out 1 and IREF 11 uA moved by -0.08, +0.20 and -0.11 points, and 100 ps raised its crossing headroom at ss, -40 C and fan-out 8 by 2.5 mV. That peak is sharp: 10 ps gives 14.551 % there, so it carries about 0.06 points of step error at 20 and 30 ps alike. The dc_switch benches were first run as a 20 mV sweep that places each crossing, followed by sweeps on the same 2 mV grid within 30 mV of each place. Every figure came out equal, but each run took 18 to 63 % more CPU, because each dc analysis starts from an operating point that ngspice reaches only by gmin stepping, about 1,500 Newton iterations with the probe copies' loops, while a 2 mV step takes about five. Each dc_switch bench therefore solves one operating point in its first state and then one dc walk in its second, on which every level's input and the upper edge's drain move side by side on the old 2 mV grids after a 20-point prelude. The swept gates are independent in DC, since ideal sources hold their drains and gates. The crossing levels and held inputs are B-sources of the held first-state swing and the live second-state swing, and the probe copies' loops reach full gain only where a copy is read. A second instance for the other state was tried and left, because it draws its own mismatch: in dc_switch at tt and 25 C the swing of samples 1 and 2 moved by 10.6 and 11.3 mV, and in xor2_dc_switch the margins by up to 3.3 mV. The CPU times were taken while other runs shared the machine. The benches' stand-in tests use edges of 200 ps or more where they read a peak or a crossing, since a 50 ps stand-in edge is only a few steps long. The stand-ins switch at once, so the first point after a switch can lag it by up to a largest step, and the fan-out test of the ripple bench and the delay test of and2_ripple use time constants of 800 ps and more for that reason. The ripple bench of mcml_and2 walks all twelve transitions between the four input states, 10 ns apart, because at 7 ns the output at fan-out 8, ss and -40 C ended the state after the fall of A at 78.6 % of its swing.
 
 Swing margin of mcml_and2 taken apart
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
