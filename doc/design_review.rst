@@ -1215,7 +1215,7 @@ The figures below come from `make test` on commit 6704021 (extraction, `.ci/run`
 Coverage of the findings on the central cells
 ---------------------------------------------
 
-The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `signoff sim` runs of each of their benches at every point of its rows, on the extraction of commit 4f641ee with the working tree of the two new cells, and the figures of a CI run will replace them. Only the swing-margin and swing-headroom rows of the two cells ran at some of their points, with the least margin at tt, 125 C and IREF 9 uA, and their full grid runs in CI. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. The fault internal_load_halved was run on a copy of the tree, where ao21_balance read 78.3 % and failed, as it must. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions but no transition in which two or three inputs change together. mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,388 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks passed on it in a copy of the tree. Its logic item is pending as a tool item, since the array has no function to model.
+The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, over every point of each row, where every row that the table names as met was met again and every miss read as its pending row states. The fault internal_load_halved is caught there (ao21_balance fails under it), as are the six earlier faults. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions but no transition in which two or three inputs change together. mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,388 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks pass on it in the same run. Its logic item is pending as a tool item, since the array has no function to model.
 
 .. list-table::
    :header-rows: 1
@@ -1236,7 +1236,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - F3
      - V_sw,min came from a bare pair, and a load fault could not fail the swing rows.
      - Rows swing_margin and swing_headroom of mcml_buf, and2_swing_margin and and2_swing_headroom for both levels, xor2_swing_margin and xor2_swing_headroom for both levels, ao21_swing_margin for A1, A2, X and B and ao21_swing_headroom for the upper pair of each gate. The fault load_halved must fail balance, and internal_load_halved ao21_balance. The hand check snic/handcheck.py holds mcml_buf's swept V_sw,min to the square law. The stand-in tests of xor2_dc_switch in tests/test_two_level_benches.py and of ao21_dc_switch in tests/test_ao21_dc_switch.py.
-     - Covered for mcml_buf and mcml_and2. For mcml_xor2 and mcml_ao21 the swing rows hold at the points run, and internal_load_halved fails ao21_balance. No drawn cell drives a level through a shifter. and2_dc_switch has no stand-in test (pending key and2:bench_tests), and the stand-in test of xor2_dc_switch cannot tell which device of the upper pair is on (pending key two_level:bench_tests, whose text still says that ao21_dc_switch has none). dc_switch, and2_dc_switch and xor2_dc_switch read V_sw,min 3 to 6 mV high at 125 C, so their margins err towards a miss (pending key dc_switch:steer_divisor).
+     - Covered for mcml_buf and mcml_and2. For mcml_xor2 and mcml_ao21 the swing rows hold over their full grid, and internal_load_halved fails ao21_balance. No drawn cell drives a level through a shifter. and2_dc_switch has no stand-in test (pending key and2:bench_tests), and the stand-in test of xor2_dc_switch cannot tell which device of the upper pair is on (pending key two_level:bench_tests, whose text still says that ao21_dc_switch has none). dc_switch, and2_dc_switch and xor2_dc_switch read V_sw,min 3 to 6 mV high at 125 C, so their margins err towards a miss (pending key dc_switch:steer_divisor).
    * - F9
      - A plain mirror cannot hold one-level and two-level tails in one window.
      - Rows rest_current and tail_current of mcml_buf, and2_rest_current, and2_tail_current, xor2_rest_current, xor2_tail_current, ao21_rest_current and ao21_tail_current, at tt and ss, -40, 25 and 125 C.
@@ -1260,7 +1260,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - R2
      - The rows saw only Y and Y_N, so an inner gate went unchecked.
      - ao21_balance and ao21_ripple_transitions judge X as well as Y, ao21_swing_margin the level that X drives, and ao21_swing_headroom the upper pair of each gate. The fault internal_load_halved must fail ao21_balance. tests/test_two_level_benches.py::test_ao21_swing_compares_the_low_levels_of_x_against_the_limit and tests/test_two_level_benches.py::test_ao21_ripple_gives_a_stuck_inner_gate_no_share_of_its_swing.
-     - Covered by ao21_balance, which holds, and by internal_load_halved, which fails it. ao21_swing_margin and ao21_swing_headroom hold at the points run. Row ao21_ripple_transitions runs and misses at X and at Y (pending key mcml:spec:ao21_ripple_transitions).
+     - Covered by ao21_balance, which holds, and by internal_load_halved, which fails it. ao21_swing_margin and ao21_swing_headroom hold over their full grid. Row ao21_ripple_transitions runs and misses at X and at Y (pending key mcml:spec:ao21_ripple_transitions).
    * - R3
      - A contact pattern not symmetric under an x mirror fails Cnt.b over a mirrored cell.
      - tests/test_template.py::test_tap_pattern_maps_onto_itself_under_an_x_mirror. The drc of mcml_abut, whose stacks hold each pair with the flipped cell mirrored and not.
@@ -1356,7 +1356,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - T3
      - The unshifted lower pair leaks in the heat.
      - Rows and2_swing_margin and and2_swing_margin_mismatch, and for the same pair sizes xor2_swing_margin, xor2_swing_margin_mismatch, ao21_swing_margin and ao21_swing_margin_mismatch.
-     - Covered for mcml_and2. xor2_swing_margin and ao21_swing_margin hold at the points run, tt, 125 C and IREF 9 uA among them, and their full grid runs in CI. No result of xor2_swing_margin_mismatch or ao21_swing_margin_mismatch is recorded yet. The margins of and2_dc_switch and xor2_dc_switch read low at 125 C (F3).
+     - Covered for mcml_and2. xor2_swing_margin and ao21_swing_margin hold over their full grid, at least 21.5 and 27.7 mV at tt, 125 C and IREF 9 uA, and xor2_swing_margin_mismatch and ao21_swing_margin_mismatch hold in all 30 samples, at least 79.3 and 96.6 mV at tt. The margins of and2_dc_switch and xor2_dc_switch read low at 125 C (F3).
    * - T4
      - Three upper drains on Y against one on Y_N.
      - Row and2_ripple, which the fault balance_pair_removed must fail. Both gates of mcml_ao21 carry the same balancing pair (ME1, MEN1 and ME2, MEN2) under ao21_ripple. mcml_xor2 has two upper drains on each output.
@@ -1408,7 +1408,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - G6
      - IREF had no range, and start-up was shown only with an ideal IREF.
      - Row bias at 9, 10 and 11 uA, with IREF ideal or from a mirror, over ramps of 10 ns and 1 us. The swing-margin, swing-headroom and stack-headroom rows of every logic cell at 9, 10 and 11 uA. The hand check snic/vbpcheck.py at 11 uA. tests/test_benches.py::test_bias_from_the_mirror_delivers_iref and tests/test_benches.py::test_bias_steps_iref_towards_the_middle_of_its_range.
-     - Covered for the range and the start-up. The stack-headroom rows of mcml_xor2 and mcml_ao21 hold over the whole range, and their swing rows at the points run, with the full grid in CI. The overshoot and the OTA's range are open (pending keys bias:startup_overshoot and bias:ota_range).
+     - Covered for the range and the start-up. The stack-headroom rows of mcml_xor2 and mcml_ao21 hold over the whole range, and so do their swing rows. The overshoot and the OTA's range are open (pending keys bias:startup_overshoot and bias:ota_range).
    * - G7
      - The bench tests were skipped where ngspice was missing.
      - The bench runners of tests/benchrun.py (used by tests/test_benches.py and tests/test_two_level_benches.py) and of tests/test_ao21_dc_switch.py assert that ngspice is on the path, so every bench test fails without it. tests/test_and2check.py::test_the_kit_gives_a_tail_in_saturation and tests/test_vbpcheck.py::test_the_kit_gives_a_load_in_triode fail without ngspice or the kit.

@@ -888,6 +888,105 @@ The figures below come from `make test` on commit 6704021 (`.ci/run` on a clean 
 
 Beside the kit's sg13g2_and2_1 (area 9.07 um2, delay from A at 0.0966 ns of input slew and 23.4 fF of load 168 ps rising and 147 ps falling in its typical Liberty file), mcml_and2 takes 53 times the area and about five times the delay at tt, for a supply current that does not follow its inputs.
 
+Figures of mcml_xor2 and mcml_ao21
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, with IREF at 10 uA unless a figure names another value. The rows of mcml_ao21 judge both gates and both tails; where a figure of the inner gate is the worse, it is the one given.
+
+.. list-table:: mcml_xor2 and mcml_ao21
+   :header-rows: 1
+
+   * - figure
+     - mcml_xor2, tt / ss
+     - mcml_ao21, tt / ss
+     - row
+   * - swing, 25 C at tt, 125 C and -40 C at ss (V)
+     - 0.315 / 0.331, 0.393
+     - 0.316 / 0.333, 0.393
+     - reported
+   * - worst ripple over fan-outs of 1, 4 and 8 and -40 to 125 C (% of I_tail)
+     - 7.63 (fan-out 8, -40 C) / 7.64 (fan-out 1, -40 C)
+     - 10.72 (fan-out 8, -40 C) / 8.69 (fan-out 8, -40 C)
+     - xor2_ripple, ao21_ripple, max 10 (ao21 open)
+   * - least share of the swing at the end of a state (%)
+     - 90.8 / 83.6 (fan-out 8, -40 C)
+     - 88.1 / 80.3 (fan-out 8, -40 C)
+     - xor2_ripple_transitions, ao21_ripple_transitions, min 90 (open, Q1)
+   * - resting current less I_cell, worst state (% of I_tail)
+     - 1.73 (125 C) / 0.92
+     - 3.45 (125 C) / 1.85
+     - xor2_rest_current, ao21_rest_current, max 3 (ao21 open)
+   * - tail current (uA)
+     - 20.26 to 20.35 / 19.82 to 19.85
+     - 20.26 to 20.35 / 19.81 to 19.85, each tail
+     - xor2_tail_current, ao21_tail_current, 18 to 22
+   * - tail headroom at ss, 125 C and 11 uA, settled and least over the transitions (mV)
+     - 100.9 and 42.7
+     - 100.4 and 37.9
+     - stack_headroom and stack_headroom_crossing rows, min 0
+   * - swing margin, worst level and state (mV)
+     - 21.5 (tt, 125 C, 9 uA)
+     - 27.7 (tt, 125 C, 9 uA)
+     - xor2_swing_margin, ao21_swing_margin, min 0
+   * - swing headroom (mV)
+     - 61.3 (ss, 125 C, 11 uA)
+     - 60.2 (ss, 125 C, 11 uA)
+     - xor2_swing_headroom, ao21_swing_headroom, min 0
+   * - balance (%)
+     - 0.003 / 0.0001
+     - 0.74 / 1.28
+     - xor2_balance, ao21_balance, max 10
+   * - balance under mismatch, 30 samples (%)
+     - 12.9 / 41.7 at -40 C
+     - 10.4 / 35.3 at -40 C
+     - the balance mismatch rows (open)
+   * - resting current under mismatch, 30 samples (% of I_tail)
+     - 4.19 / 2.94 at -40 C
+     - 6.52 / 6.68 at -40 C
+     - the resting-current mismatch rows (xor2 at tt and both of ao21 open)
+   * - delay at fan-out 4, rising and falling output (ps)
+     - from A 750 to 796, from B 450 to 457 / from A 828 to 874, from B 490 to 502
+     - from A1 1714, 1656, from A2 1465, 1469, from B 560 to 572 / from A1 1879, 1831, from A2 1606, 1613, from B 613 to 625
+     - reported
+
+Beside the kit's cells, at tt, the kit's delays from its typical Liberty at 0.0966 ns of input slew and 23.4 fF of load, and this library's from the ripple benches at fan-out 4 of mcml_buf inputs (not the same bench, and not the same load):
+
+.. list-table:: The central cells beside the kit's nearest cells
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - delay (ps)
+     - supply power
+     - worst ripple (% of I_tail)
+   * - mcml_buf / sg13g2_buf_1
+     - 217.7 / 7.26
+     - 326, 325 / 149, 142
+     - 24 uW at any rate / 2.3 uW at 10^8 output transitions per second
+     - 5.22 / not run
+   * - mcml_and2 / sg13g2_and2_1
+     - 482.6 / 9.07
+     - from A 840, 851 / 168, 147
+     - 24 uW / 2.3 uW
+     - 8.67 / not run
+   * - mcml_xor2 / sg13g2_xor2_1
+     - 420.9 / 14.52
+     - from A 750 to 796 / 224 to 242, 176 to 179
+     - 24 uW / 2.2 uW
+     - 7.64 / not run
+   * - mcml_ao21 / sg13g2_a21o_1
+     - 936.2 / 12.70
+     - from A1 1714, 1656 / 188, 186; from B 560 to 572 / 148 to 155, 158 to 188
+     - 48 uW / 2.5 uW
+     - 10.72 / not run
+   * - mcml_bias
+     - 348.4
+     -
+     - not given
+     -
+
+The MCML power is VDD times I_cell at 1.2 V, whatever the data. The kit cells' power is their internal energy at that slew and load from the typical Liberty (5.8, 6.2, 5.0 and 7.9 fJ a transition) plus half of 23.4 fF times VDD squared a transition, at 10^8 output transitions per second; their leakage is under 0.2 nW. At that rate the MCML cells draw 10 to 20 times the power, and they match the kit cells between 10^9 and 2 x 10^9 transitions per second. The kit cells were not run on the ripple bench, so their ripple is not given here.
+
 Reference current and start-up
 ------------------------------
 
