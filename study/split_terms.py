@@ -13,6 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ripple_terms import joined_lines  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "study" / "split_terms"
 TABLE = ROOT / "build" / "study" / "split_terms.rst"
@@ -81,16 +84,6 @@ class Run:
 
 
 # netlist edits
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuit(lines, cell):

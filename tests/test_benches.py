@@ -203,7 +203,7 @@ def test_and2_ripple_gives_a_stuck_gate_no_share_of_its_swing(tmp_path):
 
 def test_and2_ripple_takes_the_delay_from_the_input_that_switches(tmp_path):
     # a single pole of 50 fF behind a switch crosses half way after ln 2 time constants, 16 and 32 kohm;
-    # the stand-in switches at once, so its edge is made many of the bench's 30 ps steps long
+    # the stand-in switches at once, so its edge is made many of the bench's 100 ps steps long
     text = run("and2_ripple", tmp_path, tail_w=6e-6, rise_r=16e3, fall_r=32e3)
     rise, fall = 16e3 * 50e-3 * math.log(2), 32e3 * 50e-3 * math.log(2)
     assert sorted(figures(text, "delay_a_ps")) == [pytest.approx(rise, rel=0.05), pytest.approx(fall, rel=0.05)]
