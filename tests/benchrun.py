@@ -20,7 +20,7 @@ def run(bench, tmp_path, tail_w=None, **params):
         (tmp_path / ".spiceinit").write_text(init)
     values = {"vdd": 1.2, "itail": 20e-6, "icell_mcml_buf": 20e-6, "done": 1, "bump": 0, "dip": 0, "fanout": 4,
               "rise_r": 1e3, "fall_r": 1e3, "input_c": 1e-15, "load_gain": 0,
-              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2, "filter_r": 1, "filter_c": 1e-18,
+              "tau_vbn": 50e-9, "tau_vbp": 20e-9, "vbp_iref": 2, "vbp_ring": 0, "gates": 1, "filter_r": 1, "filter_c": 1e-18,
               "stub_supply": 20e-6, "iref": 10e-6, "ramp": 10e-9, "mirror": 0, "icell_mcml_and2": 20e-6,
               "state_step": 0, "low_step": 0, "icell_mcml_xor2": 20e-6, "icell_mcml_ao21": 40e-6,
               "stuck": 0, "steer_v": 1e-3, "output_r": 100, "pair_vgs": 0.5,

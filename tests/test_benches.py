@@ -248,3 +248,30 @@ def test_and2_benches_without_a_stated_current_or_fan_out_print_nothing_to_judge
     assert figures(text, "rest_current_pct") == []
     text = run("and2_ripple", tmp_path, tail_w=6e-6, fanout=None)
     assert figures(text, "ripple_pct") == [] and figures(text, "transition_pct") == []
+
+
+@pytest.mark.parametrize("ring, pp_mv", [(0.45e-3, 0.9), (0.55e-3, 1.1)])
+def test_bias_gates_takes_the_peak_to_peak_of_a_lasting_ring_of_vbp(tmp_path, ring, pp_mv):
+    # a ring of amplitude a reads 2a peak to peak, just under and just over the row's 1 mV
+    text = run("bias_gates", tmp_path, vbp_ring=ring, gates=0)
+    assert figures(text, "vbp_pp_mv") == [pytest.approx(pp_mv, rel=0.01)]
+
+
+def test_bias_gates_reads_a_settled_step_of_vbp_as_still(tmp_path):
+    # the stand-in's VBP follows the IREF step through 20 ns, so 400 ns later it has settled
+    text = run("bias_gates", tmp_path, gates=2)
+    assert figures(text, "vbp_pp_mv") == [pytest.approx(0, abs=1e-3)]
+
+
+@pytest.mark.parametrize("gates, printed", [(0, 0), (1, 1), (2, 1)])
+def test_bias_gates_reads_the_first_gate_only_where_there_is_one(tmp_path, gates, printed):
+    # the stand-in's swing follows VBP, so a ring of VBP moves its output and the output's ring is printed
+    text = run("bias_gates", tmp_path, vbp_ring=1e-3, gates=gates)
+    assert len(figures(text, "out_pp_mv")) == printed
+    if printed:
+        assert figures(text, "out_pp_mv")[0] == pytest.approx(0.3 * 2, rel=0.02)
+
+
+def test_bias_gates_without_a_gate_count_prints_nothing_to_judge(tmp_path):
+    text = run("bias_gates", tmp_path, gates=None)
+    assert figures(text, "vbp_pp_mv") == []

@@ -23,16 +23,17 @@ bsupply vddf tail i = stub_supply + 4 * v(sf) * (1 - v(sf)) * (bump * v(s) - dip
 + + load_gain * (abs(v(yi) - v(y)) + abs(v(yi_n) - v(y_n))) / 100
 .ends
 
-* mcml_bias: VBN and VBP follow VDD and the IREF node through single time constants, and the
-* replica's inner supply sits 40 mV under VDD
+* mcml_bias: VBN and VBP follow VDD and the IREF node through single time constants, VBP rings at
+* 70 MHz with an amplitude of vbp_ring that lasts, and the replica's inner supply sits 40 mV under VDD
 .subckt mcml_bias iref vbn vbp vdd vss
 rref iref vss 10k
 btn tn vss v = 0.45 * v(vdd) / 1.2 + 5 * (v(iref) - 0.1)
 rn tn vbn 1k
 cn vbn vss {tau_vbn / 1k}
 btp tp vss v = 0.38 * v(vdd) / 1.2 + vbp_iref * (v(iref) - 0.1)
-rp tp vbp 1k
-cp vbp vss {tau_vbp / 1k}
+rp tp vbps 1k
+cp vbps vss {tau_vbp / 1k}
+vring vbp vbps sin(0 {vbp_ring} 70e6)
 bvddf vddf vss v = v(vdd) - 0.04
 bref ref vss v = v(vdd) - 0.31
 .ends
