@@ -1505,6 +1505,38 @@ Balance is the loads' alone: without their mismatch its sigma falls from 3.5 to 
 
 The loads were therefore resized to 2 um by 0.83 um, the same W/L with 2.8 times the gate area, in mcml_buf and in the replica load MRL. A finger of 1.2 um would not fit the bias cell's PMOS row, whose routing channel below the row keeps the fingers to 1 um. On the extraction, with the benches of commit 586dbed, the worst balance of the 30 samples fell from 11.9 % (1 of 30 over 10 %, mean 3.8 %) with the loads of commit 1038653 to 7.8 % (mean 2.9 %). The cost is delay, because a triode load puts about half its channel capacitance on its drain: at fan-out 4, tt and 25 C the schematic went from 156 to 202 ps and the extraction from 285 to 326 ps, at fan-out 1 the extraction from 133 to 177 ps. mcml_buf keeps its 60 sites, and mcml_bias grows by one site. The output at fan-out 8, ss and -40 C then ended a 5 ns half period of the ripple bench at 87.4 % of its swing (extraction), so the bench now toggles every 6 ns, which the plan's rule for the half period asks for. The resting current was left as drawn and its rows stay open.
 
+VBP loop taken apart
+--------------------
+
+`python3 study/bias_loop.py FOLDER` takes the extracted mcml_bias and mcml_buf from a folder of netlists that `signoff sim` leaves, opens the VBP loop at MRL's gates, holds the operating point through a 1 MH inductor, drives the gates through 1 F and takes the loop gain as -v(VBP) over v(MRL gate) from 1 kHz to 10 GHz. Each term replaces one element by an ideal one, and the same netlist runs the transient of the bench bias_gates with the loop closed. The figures come from the netlists of `signoff sim signoff/mcml.toml bias_gates` on commit 0823db3, at ss, 1.08 V, -40 C and IREF 9 uA, with no gate and with one gate on the row.
+
+.. list-table:: VBP loop, phase margin (degrees), crossover (MHz) and VBP peak to peak after the IREF step (mV)
+   :header-rows: 1
+
+   * - term made ideal
+     - no gate
+     - one gate
+   * - nothing (as drawn)
+     - -19.1, 85.8, 36.0
+     - -12.7, 80.0, 23.6
+   * - OTA mirrors MO3, MO4 and MO6 to MO9, as current copies with the drawn output resistance
+     - 29.5, 114.1, 0.00
+     - 32.7, 104.7, 0.00
+   * - replica output LOW, as an amplifier of the replica's DC gain from VBP to MO2's gate
+     - 16.8, 132.8, 0.00
+     - 22.6, 122.1, 0.00
+   * - swing reference at MO1's gate
+     - -33.0, 99.2, 51.6
+     - -26.7, 93.1, 41.5
+   * - replica supply VDDF (MRF removed)
+     - -19.1, 92.2, 31.3
+     - -12.4, 86.0, 18.5
+   * - VBN (MNR removed)
+     - -22.4, 87.7, 41.1
+     - -16.0, 81.7, 30.9
+
+The loop's DC gain is 48 dB here, the replica giving -12.5 from MRL's gate to LOW and the OTA 21 into 0.43 MOhm at VBP, against 37 dB at tt and 25 C, because MRL runs past its saturation voltage in the cold. With only MCB and MRL's gates on VBP the output pole puts the crossover at 86 MHz, where the OTA's mirrors and the replica's output node each add a pole. Either one made ideal leaves the loop stable, so both are terms. The swing reference moves with LOW and lowers the loop gain a little, and VDDF and VBN are not terms.
+
 Review of the matching and IREF change
 --------------------------------------
 
