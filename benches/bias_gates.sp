@@ -6,8 +6,8 @@ vlevel level 0 pwl(0 {iref} 100n {iref} 100.1n {1.05 * iref})
 bideal vdd iref i = v(level)
 xbias iref vbn vbp vdd 0 mcml_bias
 
-* up to two mcml_buf gates on VBN and VBP, each on a supply of its own, inputs held at MCML levels,
-* outputs open; vgates tells the control part how many there are
+* a row of mcml_buf gates on VBN and VBP, inputs held at MCML levels, outputs open: the first on a
+* supply of its own, the others as one instance on another; vgates tells the control part how many
 vgates gates 0 {gates}
 va a 0 {vdd - 0.04}
 van a_n 0 {vdd - 0.36}
@@ -17,7 +17,7 @@ xg1 a a_n y1 y1_n vbn vbp vdd1 0 mcml_buf
 .endif
 .if (gates >= 2)
 vdd2 vdd2 0 {vdd}
-xg2 a a_n y2 y2_n vbn vbp vdd2 0 mcml_buf
+xrest a a_n y2 y2_n vbn vbp vdd2 0 mcml_buf m={gates - 1}
 .endif
 
 .option method=gear

@@ -28,13 +28,6 @@ TERMS = {
     "ideal VBN": "MNR removed and VBN an ideal source",
 }
 
-CANDIDATES = {
-    "MCB x4": "MCB four times as wide",
-    "MCR": "an NMOS of 1 um by 0.8 um, gate on VDD, between VBP and MCB's channel",
-    "MCB x4 and MCR": "both",
-}
-
-
 class StudyError(Exception):
     pass
 
@@ -102,10 +95,6 @@ def edit(lines, variant, values):
             continue
         if variant == "ideal VBN" and gate == "VDD" and "VBN" in (drain, source):
             continue
-        if variant in ("MCB x4", "MCB x4 and MCR") and gate == "VDD" and drain == source == "VBP":
-            rest = [*rest, "m=4"]
-        if variant in ("MCR", "MCB x4 and MCR") and gate == "VDD" and drain == source == "VBP":
-            drain = source = "vbpc"
         out.append(join(name, [drain, gate, source, bulk], model, rest))
     if not loads:
         raise StudyError("mcml_bias has no PMOS with its gate on VBP, so the loop has nowhere to open")
@@ -122,11 +111,36 @@ def edit(lines, variant, values):
         extra += [f"vvddf vddf VSS {values['vddf']:.6g}"]
     elif variant == "ideal VBN":
         extra += [f"vvbn VBN VSS {values['vbn']:.6g}"]
-    elif variant in ("MCR", "MCB x4 and MCR"):
-        extra += ["XMCR VBP VDD vbpc VSS sg13_lv_nmos w=1u l=0.8u ng=1"]
-    elif variant not in ("as drawn", "MCB x4"):
+    elif variant != "as drawn":
         raise StudyError(f"no variant {variant}")
     return [head + " mrlg", *out, *extra, tail]
+
+
+def phase_crossing(points):
+    """The frequency at which the loop gain's phase has turned by 180 degrees from DC, and its gain there in dB."""
+    phase = last = cmath.phase(points[0][1])
+    start = phase
+    for index, (frequency, gain) in enumerate(points):
+        angle = cmath.phase(gain)
+        step = (angle - last + math.pi) % (2 * math.pi) - math.pi
+        phase, last = phase + step, angle
+        if index and start - phase >= math.pi:
+            before = start - (phase - step)
+            share = (math.pi - before) / -step
+            crossing = math.exp(math.log(points[index - 1][0]) + share * math.log(frequency / points[index - 1][0]))
+            low, high = (20 * math.log10(abs(value)) for value in (points[index - 1][1], gain))
+            return crossing, low + share * (high - low)
+    raise StudyError("the loop gain's phase does not turn by 180 degrees within the sweep")
+
+
+def ringing_deck(point, netlist):
+    """The closed loop's transient, with the frequency of a lasting ring of VBP from ten of its periods."""
+    text = deck(point, netlist, "tran")
+    measures = ["meas tran vbp_mean avg v(vbp) from=500n to=800n",
+                "meas tran first when v(vbp)=vbp_mean rise=1 from=500n",
+                "meas tran last when v(vbp)=vbp_mean rise=11 from=500n",
+                "let ring_mhz = 10 / (last - first) / 1e6", "print ring_mhz"]
+    return text.replace("print vbp_pp_mv", "print vbp_pp_mv\n" + "\n".join(measures))
 
 
 def deck(point, netlist, analysis, values=None):
@@ -199,7 +213,7 @@ def margin(points):
     dc = points[0][1]
     if abs(dc) <= 1:
         raise StudyError("the loop gain is under 1 at the lowest frequency, so it has no crossover")
-    phase, last = 0.0, cmath.phase(dc)
+    phase = last = cmath.phase(dc)
     crossing = None
     for index, (frequency, gain) in enumerate(points):
         angle = cmath.phase(gain)
@@ -209,7 +223,7 @@ def margin(points):
             before, after = abs(points[index - 1][1]), abs(gain)
             share = math.log(before) / (math.log(before) - math.log(after))
             frequency = math.exp(math.log(points[index - 1][0]) + share * math.log(frequency / points[index - 1][0]))
-            crossing = (180 + math.degrees(phase - step * (1 - share)), frequency)
+            crossing = ((math.degrees(phase - step * (1 - share)) + 360) % 360 - 180, frequency)
             break
     if crossing is None:
         raise StudyError("the loop gain does not fall to 1 within the sweep")
@@ -280,11 +294,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlists", type=Path, help="a folder with mcml_bias.spice and mcml_buf.spice, "
                         "as signoff sim leaves in its netlists folder")
-    parser.add_argument("--sweep", action="store_true", help="phase margins of the drawn cell and the candidates "
-                        "over corners, temperatures, both ends of the IREF range and gate counts")
+    parser.add_argument("--sweep", action="store_true", help="phase margins of the drawn cell over corners, "
+                        "temperatures, both ends of the IREF range and gate counts")
+    parser.add_argument("--second", action="store_true", help="for a loop that rings at ss, -40 C, 9 uA and no gate: "
+                        "the frequency where the opened loop's phase has turned by 180 degrees against the ring's")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
     sources = netlists(args.netlists)
+
+    if args.second:
+        point = Point("ss", -40, 9e-6, 0)
+        bias, buffer = sources
+        netlist = "\n".join([*edit(bias, "as drawn", {}), buffer])
+        folder = RUNS / "second"
+        simulate(folder, deck(point, netlist, "ac"))
+        frequency, gain = phase_crossing(read_loop(folder / "loop.txt"))
+        ring = printed(simulate(folder / "tran", ringing_deck(point, netlist)))
+        if "ring_mhz" not in ring:
+            raise StudyError(f"{folder / 'tran'}: VBP does not ring, so there is no frequency to compare")
+        print(f"{point.label()}: the opened loop turns by 180 degrees at {frequency / 1e6:.1f} MHz with "
+              f"{gain:.1f} dB of gain; the closed loop rings at {ring['ring_mhz']:.1f} MHz, "
+              f"{ring['vbp_pp_mv']:.1f} mV peak to peak")
+        return 0
 
     if not args.sweep:
         points = [Point("ss", -40, 9e-6, 0), Point("ss", -40, 9e-6, 1)]
@@ -298,12 +329,12 @@ def main(argv=None):
 
     points = [Point(corner, temp, iref, gates) for corner in CORNERS for temp in (-40, 25, 125)
               for iref in (9e-6, 11e-6) for gates in (0, 1, 2, 5, 10, 20, 52, 200)]
-    variants = ["as drawn", *CANDIDATES]
-    results = run_all(points, variants, sources, RUNS / "sweep", False, args.jobs)
-    for variant in variants:
-        mine = {point: results[(point, variant)] for point in points}
-        point, (pm, crossover, _) = least(mine)
-        print(f"{variant}: least margin {pm:.1f} deg at {point.label()}, crossover {crossover / 1e6:.1f} MHz")
+    results = run_all(points, ["as drawn"], sources, RUNS / "sweep", False, args.jobs)
+    mine = {point: results[(point, "as drawn")] for point in points}
+    for point, (pm, crossover, dc) in mine.items():
+        print(f"{point.label()}: margin {pm:.1f} deg, crossover {crossover / 1e6:.2f} MHz, DC gain {dc:.1f} dB")
+    point, (pm, crossover, _) = least(mine)
+    print(f"least margin {pm:.1f} deg at {point.label()}, crossover {crossover / 1e6:.1f} MHz")
     return 0
 
 

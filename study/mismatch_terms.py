@@ -26,7 +26,7 @@ GROUPS = {
     "bias": {"mcml_bias": "*"},
     "bias mirror": {"mcml_bias": ("MNT", "MNP", "MNR", "MNC")},
     "bias replica": {"mcml_bias": ("MRF", "MRL", "MRP", "MRT")},
-    "bias amplifier": {"mcml_bias": ("MO1", "MO2", "MO3", "MO4", "MO5", "MO6", "MO7", "MO8", "MO9", "MCB")},
+    "bias amplifier": {"mcml_bias": ("MO1", "MO2", "MO3", "MO4", "MO5", "MO6", "MO7", "MO8", "MO9", "MCR", "MCB")},
     "swing reference": {"mcml_bias": ("MS1", "MS2")},
 }
 

@@ -263,7 +263,7 @@ def test_bias_gates_reads_a_settled_step_of_vbp_as_still(tmp_path):
     assert figures(text, "vbp_pp_mv") == [pytest.approx(0, abs=1e-3)]
 
 
-@pytest.mark.parametrize("gates, printed", [(0, 0), (1, 1), (2, 1)])
+@pytest.mark.parametrize("gates, printed", [(0, 0), (1, 1), (2, 1), (5, 1)])
 def test_bias_gates_reads_the_first_gate_only_where_there_is_one(tmp_path, gates, printed):
     # the stand-in's swing follows VBP, so a ring of VBP moves its output and the output's ring is printed
     text = run("bias_gates", tmp_path, vbp_ring=1e-3, gates=gates)

@@ -61,6 +61,12 @@ def test_margin_follows_the_phase_past_minus_180_degrees():
     assert pm < 0
 
 
+def test_margin_is_folded_into_one_turn():
+    # a loop whose phase has turned by a whole turn more reads the same margin
+    points = [(f, gain * cmath.exp(-2j * math.pi * min(f / 1e5, 1))) for f, gain in two_poles(250, 3e5, 1e8, sweep())]
+    assert study.margin(points)[0] == pytest.approx(study.margin(two_poles(250, 3e5, 1e8, sweep()))[0], abs=0.5)
+
+
 def test_margin_fails_without_gain_or_crossover():
     with pytest.raises(StudyError):
         study.margin(two_poles(0.9, 1e6, 1e8, sweep()))
@@ -103,12 +109,6 @@ def test_ideal_replica_and_reference_move_only_the_amplifier_inputs():
     assert "X1 ot refi a1" in reference
 
 
-def test_the_candidate_puts_mcb_behind_mcr():
-    text = "\n".join(study.edit(study.subcircuit(BIAS, "mcml_bias"), "MCB x4 and MCR", VALUES))
-    assert "X4 vbpc VDD vbpc VSS sg13_lv_nmos w=4u l=3u m=4" in text
-    assert "XMCR VBP VDD vbpc VSS" in text
-
-
 def test_a_netlist_without_the_cell_or_the_load_fails():
     with pytest.raises(StudyError):
         study.subcircuit(BIAS, "mcml_buf")
@@ -127,3 +127,24 @@ def test_a_garbled_sweep_fails(tmp_path):
     path.write_text(" 1.0e3 250 1.0e3 -0.3\n")
     with pytest.raises(StudyError):
         study.read_loop(path)
+
+
+@pytest.mark.parametrize("pole", [1e6, 3e6])
+def test_phase_crossing_of_three_equal_poles(pole):
+    # each pole turns by 60 degrees at sqrt(3) times its frequency, where the gain has fallen by 8
+    points = [(f, 100 / (1 + 1j * f / pole) ** 3) for f in sweep()]
+    frequency, gain = study.phase_crossing(points)
+    assert frequency == pytest.approx(math.sqrt(3) * pole, rel=0.01)
+    assert gain == pytest.approx(20 * math.log10(100 / 8), abs=0.3)
+
+
+def test_phase_crossing_fails_for_a_loop_that_never_turns_so_far():
+    with pytest.raises(StudyError):
+        study.phase_crossing(two_poles(250, 3e5, 1e12, sweep()))
+
+
+def test_ringing_deck_counts_ten_periods_after_the_step():
+    point = study.Point("ss", -40, 9e-6, 0)
+    text = study.ringing_deck(point, "* netlist")
+    assert "rise=1 from=500n" in text and "rise=11 from=500n" in text
+    assert "let ring_mhz = 10 / (last - first) / 1e6" in text

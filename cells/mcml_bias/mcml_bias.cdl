@@ -12,12 +12,13 @@ MS1 REF REF VDDF VDD sg13_lv_pmos m=1 w=1u l=0.5u ng=1
 MS2 TR TR REF VDD sg13_lv_pmos m=1 w=2u l=0.5u ng=2
 MO1 A1 REF OT VSS sg13_lv_nmos m=1 w=2u l=0.5u ng=1
 MO2 A2 LOW OT VSS sg13_lv_nmos m=1 w=2u l=0.5u ng=1
-MO5 OT VBN VSS VSS sg13_lv_nmos m=1 w=1u l=1u ng=1
+MO5 OT VBN VSS VSS sg13_lv_nmos m=1 w=1.5u l=1u ng=1
 MO3 A1 A1 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
 MO4 A2 A2 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
 MO6 B A1 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
 MO7 VBP A2 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
-MO8 B B VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
-MO9 VBP B VSS VSS sg13_lv_nmos m=1 w=4u l=1u ng=2
-MCB VBP VDD VBP VSS sg13_lv_nmos m=1 w=8u l=3u ng=2
+MO8 B B VSS VSS sg13_lv_nmos m=1 w=8u l=1u ng=2
+MO9 VBP B VSS VSS sg13_lv_nmos m=1 w=8u l=1u ng=2
+MCR VBP VDD VBPC VSS sg13_lv_nmos m=1 w=1u l=0.8u ng=1
+MCB VBPC VDD VBPC VSS sg13_lv_nmos m=1 w=32u l=3u ng=8
 .ENDS
