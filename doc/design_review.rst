@@ -182,13 +182,18 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D4
      - At -40 C the VBP loop of mcml_bias broke into a growing oscillation of about 7.5 ns period once the gates in the ripple bench switched. VBP moved by up to 60 mV, the low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss. The bias bench, whose gates do not switch, did not show it.
      - high
-     - MCB, an NMOS gate capacitor of 24 um2 between VBP and VDD in mcml_bias, which makes VBP the OTA's dominant pole. With it the output ends each half period at its static swing at every corner and temperature, and a PMOS capacitor of the same area held VBP to 2 mV peak to peak at ss and -40 C (schematic).
+     - MCB, an NMOS gate capacitor between VBP and VDD in mcml_bias (24 um2 then, 96 um2 behind MCR since D6), which makes VBP the OTA's dominant pole. With it the output ends each half period at its static swing at every corner and temperature, and a PMOS capacitor of the same area held VBP to 2 mV peak to peak at ss and -40 C (schematic).
      - The swing check of the ripple bench at tt and ss, -40 C.
    * - D5
      - The extracted mcml_buf took 308 ps at fan-out 4 against 155 ps on its schematic (tt, 25 C), and 329 against 161 ps at ss and 125 C, on the ripple bench of commit e3136e3 with the layout of commit 1a357a9. In `signoff extract` of that layout each driven input carried about 1.9 fF of wire, 0.66 fF of it to A_N, and the parallel Metal2 runs where Y and Y_N crossed coupled them by 1.34 fF. The redrawn cell (four-finger pairs under their own loads, no crossing) takes 283 and 300 ps, 1.83 and 1.86 times its schematic. The two Metal2 pin pairs alone, adjacent over the whole pin span as the template places them, take 0.56 fF between the pins of a pair and 0.13 fF from each pin to ground by the kit's extraction rules. With only these in the netlist the cell takes 221 ps at tt and 233 ps at ss, 1.42 and 1.45 times, so no layout within the template reaches the target of 1.3 times. The rest lies mostly in the devices' own contact columns next to the gate and source, and in the gate bars.
      - medium
      - The redrawn layout. The template is left as it is, because a change to the pin pitch or span is a change to the plan, which needs its own review.
      - The ripple bench prints both delays at every point; the delay hand check after each sign-off run; the pins-only variant of the ripple study. Open in signoff/pending.
+   * - D6
+     - With 0 to 2 gates on its row at -40 C the VBP loop rang (-19 degrees at ss, 9 uA).
+     - high
+     - MCB 96 um2 behind MCR, MO5 1.5 um, MO8 and MO9 8 um: 51.8 degrees at least.
+     - Row bias_gates.
 
 Review of the replica departure
 -------------------------------
@@ -1215,7 +1220,7 @@ The figures below come from `make test` on commit 6704021 (extraction, `.ci/run`
 Coverage of the findings on the central cells
 ---------------------------------------------
 
-The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, over every point of each row, where every row that the table names as met was met again and every miss read as its pending row states. The fault internal_load_halved is caught there (ao21_balance fails under it), as are the six earlier faults. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions but no transition in which two or three inputs change together. mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,388 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks pass on it in the same run. Its logic item is pending as a tool item, since the array has no function to model.
+The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, over every point of each row, where every row that the table names as met was met again and every miss read as its pending row states. The fault internal_load_halved is caught there (ao21_balance fails under it), as are the six earlier faults. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions but no transition in which two or three inputs change together. mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,478 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks pass on it in the same run. Its logic item is pending as a tool item, since the array has no function to model.
 
 .. list-table::
    :header-rows: 1
@@ -1380,7 +1385,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - Q5
      - The resting current misses 3 % under mismatch.
      - Rows rest_current_mismatch and rest_current_mismatch_cold of mcml_buf, and the corresponding rows of mcml_and2, mcml_xor2 and mcml_ao21. The terms come from study/mismatch_terms.py, outside CI.
-     - Rows rest_current_mismatch, rest_current_mismatch_cold, and2_rest_current_mismatch, xor2_rest_current_mismatch, ao21_rest_current_mismatch and ao21_rest_current_mismatch_cold run and miss (pending keys mcml:spec:rest_current_mismatch, mcml:spec:rest_current_mismatch_cold, mcml:spec:and2_rest_current_mismatch, mcml:spec:xor2_rest_current_mismatch, mcml:spec:ao21_rest_current_mismatch and mcml:spec:ao21_rest_current_mismatch_cold). Rows and2_rest_current_mismatch_cold and xor2_rest_current_mismatch_cold hold.
+     - Rows rest_current_mismatch_cold, and2_rest_current_mismatch, and2_rest_current_mismatch_cold, xor2_rest_current_mismatch, xor2_rest_current_mismatch_cold, ao21_rest_current_mismatch and ao21_rest_current_mismatch_cold run and miss (pending keys mcml:spec:ROW for each). Row rest_current_mismatch holds on the present draw of its samples and misses with --seed 1000 (manual, Mismatch).
    * - Q6
      - At start-up the swing overshoots while VBP is high and VBN low.
      - The bias bench prints the first valid data and the overshoot, and row bias holds the settling within 1000 ns. tests/test_benches.py::test_bias_reports_the_start_up_overshoot_and_its_length.
@@ -1404,7 +1409,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - G5
      - Balance and resting current missed under mismatch, and the swing bench voided samples.
      - Rows balance_mismatch, rest_current_mismatch, swing_margin_mismatch, balance_mismatch_cold and rest_current_mismatch_cold of mcml_buf, and the corresponding rows of mcml_and2, mcml_xor2 and mcml_ao21. tests/test_benches.py::test_swing_bench_reads_the_tail_of_a_device_unlike_its_probe_copy, tests/test_two_level_benches.py::test_probe_copies_have_the_sizes_of_the_cell and tests/test_two_level_benches.py::test_ao21_swing_checks_the_tail_copies_against_the_vss_current.
-     - Rows balance_mismatch, swing_margin_mismatch, and2_balance_mismatch, and2_swing_margin_mismatch, and2_rest_current_mismatch_cold and xor2_rest_current_mismatch_cold hold. Rows xor2_balance_mismatch and ao21_balance_mismatch run and miss (pending keys mcml:spec:xor2_balance_mismatch and mcml:spec:ao21_balance_mismatch), and the other rows that run and miss are listed under Q1 and Q5. No result of xor2_swing_margin_mismatch or ao21_swing_margin_mismatch is recorded yet. The stand-in test of ao21_swing checks that the bench keeps a sample whose VSS current lies within 5 % of its tail copies, but no stand-in test gives xor2_swing a tail unlike its copy (not covered).
+     - Rows balance_mismatch, swing_margin_mismatch, and2_balance_mismatch, and2_swing_margin_mismatch and xor2_balance_mismatch hold, the last on the present draw of its samples only (manual, Mismatch). Row ao21_balance_mismatch runs and misses (pending key mcml:spec:ao21_balance_mismatch), and the other rows that run and miss are listed under Q1 and Q5. No result of xor2_swing_margin_mismatch or ao21_swing_margin_mismatch is recorded yet. The stand-in test of ao21_swing checks that the bench keeps a sample whose VSS current lies within 5 % of its tail copies, but no stand-in test gives xor2_swing a tail unlike its copy (not covered).
    * - G6
      - IREF had no range, and start-up was shown only with an ideal IREF.
      - Row bias at 9, 10 and 11 uA, with IREF ideal or from a mirror, over ramps of 10 ns and 1 us. The swing-margin, swing-headroom and stack-headroom rows of every logic cell at 9, 10 and 11 uA. The hand check snic/vbpcheck.py at 11 uA. tests/test_benches.py::test_bias_from_the_mirror_delivers_iref and tests/test_benches.py::test_bias_steps_iref_towards_the_middle_of_its_range.
@@ -1535,7 +1540,7 @@ VBP loop taken apart
      - -22.4, 87.7, 41.1
      - -16.0, 81.7, 30.9
 
-The loop's DC gain is 48 dB here, the replica giving -12.5 from MRL's gate to LOW and the OTA 21 into 0.43 MOhm at VBP, against 37 dB at tt and 25 C, because MRL runs past its saturation voltage in the cold. With only MCB and MRL's gates on VBP the output pole puts the crossover at 86 MHz, where the OTA's mirrors and the replica's output node each add a pole. Either one made ideal leaves the loop stable, so both are terms. The swing reference moves with LOW and lowers the loop gain a little, and VDDF and VBN are not terms.
+The loop's DC gain is 48 dB here, the replica giving -12.5 from MRL's gate to LOW and the OTA 21 into 0.43 MOhm at VBP, against 37 dB at tt and 25 C, because MRL runs past its saturation voltage in the cold. With only MCB and MRL's gates on VBP the output pole puts the crossover at 86 MHz, where the OTA's mirrors and the replica's output node each add a pole. Either one made ideal leaves the loop stable, so both are terms. The swing reference moves with LOW and lowers the loop gain a little, and VDDF and VBN are not terms. As a second simulation of the method, `--second` compares the opened loop with the closed one at the as-drawn point without a gate: the opened loop's phase turns by 180 degrees at 65.2 MHz with 4.5 dB of gain, and the closed loop rings at 70.0 MHz.
 
 Review of the matching and IREF change
 --------------------------------------

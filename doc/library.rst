@@ -96,7 +96,7 @@ Each cell's layout source, cells/NAME/layout.py, lists its devices with their si
    make views        # build/gds/*.gds and build/lef/*.lef
    make lef-update   # copies the rebuilt abstracts into lef/
 
-mcml_abut is the abutment array. Signoff's own abutment check covers row cells only, and these cells are blocks, so the array is a library cell of its own that the drc, lvs, pex and lef checks judge like any other. `make views` lays the cells named in ABUT_CELLS (mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 and mcml_bias) out of their GDS into build/gds/mcml_abut.gds and writes the array's schematic, which is committed as cells/mcml_abut/mcml_abut.cdl. `make abut-update` copies a rebuilt schematic over it, as `make lef-update` does for the abstracts. Every row is continuous, so VDD, VSS, VBN and VBP reach each instance by abutment alone, and the array draws labels but no wire. Row 0 follows an Eulerian circuit through every cell in both mirror settings, which puts every ordered pair of cells side by side in all four mirror settings. Rows 1 to 7 repeat one sequence of stacks that holds every unordered pair of cells, a cell with itself included, with the flipped cell mirrored or not. Rows 4 and 6 start one and three sites left of the others, so every pair meets across a shared VSS rail and a shared VDD rail at offsets of 0, 1 and 3 sites. In the schematic all rails are one VDD and one VSS net, each row has its own VBN_r and VBP_r, and every other pin is a net of its instance alone. For n cells row 0 holds (2n)^2 + 1 instances and each stack row 2n^2, which makes 451 instances for the five central cells, 6395.04 um by 60.48 um with 7,388 devices. Its abstract is a blanket: on each metal layer the array uses, the OBS covers the outline less each pin grown by the layer's spacing, so the LEF stays small and the pins stay reachable.
+mcml_abut is the abutment array. Signoff's own abutment check covers row cells only, and these cells are blocks, so the array is a library cell of its own that the drc, lvs, pex and lef checks judge like any other. `make views` lays the cells named in ABUT_CELLS (mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 and mcml_bias) out of their GDS into build/gds/mcml_abut.gds and writes the array's schematic, which is committed as cells/mcml_abut/mcml_abut.cdl. `make abut-update` copies a rebuilt schematic over it, as `make lef-update` does for the abstracts. Every row is continuous, so VDD, VSS, VBN and VBP reach each instance by abutment alone, and the array draws labels but no wire. Row 0 follows an Eulerian circuit through every cell in both mirror settings, which puts every ordered pair of cells side by side in all four mirror settings. Rows 1 to 7 repeat one sequence of stacks that holds every unordered pair of cells, a cell with itself included, with the flipped cell mirrored or not. Rows 4 and 6 start one and three sites left of the others, so every pair meets across a shared VSS rail and a shared VDD rail at offsets of 0, 1 and 3 sites. In the schematic all rails are one VDD and one VSS net, each row has its own VBN_r and VBP_r, and every other pin is a net of its instance alone. For n cells row 0 holds (2n)^2 + 1 instances and each stack row 2n^2, which makes 451 instances for the five central cells, 6827.04 um by 60.48 um with 7,478 devices. Its abstract is a blanket: on each metal layer the array uses, the OBS covers the outline less each pin grown by the layer's spacing, so the LEF stays small and the pins stay reachable.
 
 Cells
 -----
@@ -134,7 +134,13 @@ VBN comes from a replica of mcml_buf's stack. IREF flows through MNP, a half-siz
 
 VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. MRL and MS1 sit on the replica's own inner supply behind MRF, a copy of a unit gate's MF, and the whole replica tail current flows through it, so the replica's VDDF drops exactly as a cell's does. MRP and MNP take their gates on that VDDF, the high level of a driving gate. The replica carries no capacitor, because it does not switch. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the cell has no zero-current state and needs no start-up circuit.
 
-MCB holds VBP still while the row switches. It is an NMOS gate capacitor between VBP and VDD, with its channel on VBP and its gate on VDD, so it stays inverted over the whole range of VBP and fits the NMOS row. Without it, the loads' gate-drain capacitance kicked VBP by up to 60 mV at ss and -40 C, and the low level of a switching gate wandered by 0.2 V, because the OTA's output is a high-impedance node.
+MCB and MCR hold VBP still while the row switches and keep the VBP loop stable with few gates on the row. MCB is an NMOS gate capacitor of 96 um2 with its gate on VDD and its channel on VBPC, so it stays inverted over the whole range of VBP and fits the NMOS row. MCR, an NMOS of 1 um by 0.8 um with its gate on VDD, joins VBPC to VBP as a resistor of a few kilohms. MCB makes VBP the loop's dominant pole even with no gate on the row, and MCR adds a zero that takes back part of the phase of the two poles next to the crossover, at the OTA's mirror nodes and at the replica's output (design review, VBP loop taken apart). Without a capacitor, the loads' gate-drain capacitance kicked VBP by up to 60 mV at ss and -40 C, and the low level of a switching gate wandered by 0.2 V, because the OTA's output is a high-impedance node.
+
+The OTA's tail MO5 carries 15 uA, three quarters of I_tail, so that at power-up the OTA pulls VBP down from VDD against MCB and a row of loads within the settling limit, and MO8 and MO9 are sized for that current.
+
+`python3 study/bias_loop.py FOLDER --sweep` opens the loop at MRL's gates on the extraction and gives its phase margin over tt, ss and ff, -40, 25 and 125 C, 9 and 11 uA, and 0, 1, 2, 5, 10, 20, 52 and 200 gates on the row. On commit 98b2ae0 the least margin is 51.8 degrees (ss, -40 C, 9 uA, 5 gates, crossover at 61 MHz), 57.1 degrees with no gate there, and the loop gain at DC is 21 to 46 dB.
+
+The benches judge one bias cell with 0, 1 and 2 gates on its row at -40 C (bias_gates, tt and ss, 9 to 11 uA), where VBP must stay within 1 mV peak to peak from 400 to 700 ns after a 5 % step of IREF, and with a row of 52 gates at tt and 25 C and at ss and 125 C (bias), where VBN, VBP and the swing must settle within 1000 ns. No bench judges another number of gates per bias cell.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -173,7 +179,7 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
      - swing reference
    * - MO1, MO2, MO5
      - sg13_lv_nmos
-     - 2 / 0.5, 1; 2 / 0.5, 1; 1 / 1, 1
+     - 2 / 0.5, 1; 2 / 0.5, 1; 1.5 / 1, 1
      - OTA input pair and its tail
    * - MO3, MO4, MO6, MO7
      - sg13_lv_pmos
@@ -181,12 +187,16 @@ MCB holds VBP still while the row switches. It is an NMOS gate capacitor between
      - OTA mirrors
    * - MO8, MO9
      - sg13_lv_nmos
-     - 4 / 1, 2
+     - 8 / 1, 2
      - OTA output mirror
+   * - MCR
+     - sg13_lv_nmos
+     - 1 / 0.8, 1
+     - resistor from VBP to MCB, gate on VDD
    * - MCB
      - sg13_lv_nmos
-     - 8 / 3, 2
-     - VBP decoupling capacitor to VDD
+     - 32 / 3, 8
+     - VBP capacitor to VDD, channel on VBPC
 
 mcml_buf
 ~~~~~~~~
@@ -741,7 +751,7 @@ The delay runs from the crossing of the driver's outputs to the crossing of the 
 
 The loads sized for matching cost delay, because a triode load puts about half of its channel capacitance on its drain. At fan-out 4, tt and 25 C the extracted cell went from 285 to 326 ps and its schematic from 156 to 202 ps, and at fan-out 1 the extracted cell from 133 to 178 ps (commit f925ed7 against 586dbed). The filter itself did not change the delay. The extracted cell is 1.62 times slower than its schematic at tt and 1.65 times at ss, against a target of 1.3. Before the loads grew, the Metal2 pins alone, two adjacent pairs over the whole pin span as the template places them, made 221 ps at tt and 233 ps at ss (design review D5).
 
-.. list-table:: mcml_bias, IREF ideal from t = 0 and a 10 ns ramp
+.. list-table:: mcml_bias, IREF ideal from t = 0 and a 10 ns ramp (`signoff sim signoff/mcml.toml bias --corner tt,ss` on commit 98b2ae0)
    :header-rows: 1
 
    * - figure
@@ -760,7 +770,7 @@ The loads sized for matching cost delay, because a triode load puts about half o
      - 0.521
    * - VBP (V)
      - 0.375
-     - 0.345
+     - 0.344
      - 0.315
      - 0.168
      - 0.129
@@ -773,37 +783,37 @@ The loads sized for matching cost delay, because a triode load puts about half o
      - 0.310
      - 0.314
    * - swing of a driven gate (V)
-     - 0.301
-     - 0.306
-     - 0.310
-     - 0.314
+     - 0.298
+     - 0.304
+     - 0.309
+     - 0.313
      - 0.323
      - 0.338
    * - settling from VDD at 90 % (ns)
-     - 653
-     - 634
-     - 619
-     - 807
-     - 785
-     - 768
+     - 582
+     - 567
+     - 555
+     - 629
+     - 603
+     - 575
    * - settling after a 10 % step of IREF (ns)
-     - 214
-     - 218
-     - 231
+     - 216
+     - 220
+     - 233
      - 385
-     - 396
+     - 397
      - 419
    * - settling after a 5 % step of VDD (ns)
-     - 39
-     - 39
-     - 39
-     - 94
-     - 117
+     - 32
+     - 32
+     - 32
+     - 95
+     - 118
      - 95
 
-Settling is counted until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. It runs from VDD at 90 % for power-up and from each step's instant, and a signal that never leaves its band counts as settled at once. The IREF step goes towards the middle of the range (9 to 9.9, 10 to 11 and 11 to 9.9 uA). The limit is 1000 ns, and with IREF from the mirror the slowest case is 874 ns (ss, 9 uA, 10 ns ramp). Power-up settles later than on commit f925ed7 (194 and 495 ns then, against 634 and 785 ns now at 10 uA): the settled value is now read at 2.99 us instead of 1.99 us, and the larger loads put 2.8 times the gate area on VBP. With the loads of commit f925ed7 the present bench gives 409 and 735 ns. VBP sits 46 to 69 mV lower than without the filter, because the loads' sources sit lower by the filter's drop. At ss and 125 C the OTA's output device MO9 works in triode, so the swing of a driven gate runs 13 mV above its reference at 10 uA and 24 mV at 11 uA (design review Q2). The swing rows still hold there.
+Settling is counted until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. It runs from VDD at 90 % for power-up and from each step's instant, and a signal that never leaves its band counts as settled at once. The IREF step goes towards the middle of the range (9 to 9.9, 10 to 11 and 11 to 9.9 uA). The limit is 1000 ns, and with IREF from the mirror the slowest case is 674 ns (ss, 9 uA, 10 ns ramp). Power-up is set by how fast the OTA pulls VBP down from VDD against MCB and the row's loads. VBP sits 46 to 69 mV lower than without the filter, because the loads' sources sit lower by the filter's drop. At ss and 125 C the OTA's output device MO9 works in triode, so the swing of a driven gate runs 13 mV above its reference at 10 uA and 25 mV at 11 uA (design review Q2). The swing rows still hold there.
 
-.. list-table:: Area
+.. list-table:: Area (mcml_bias on commit 98b2ae0)
    :header-rows: 1
 
    * - cell
@@ -815,11 +825,11 @@ Settling is counted until VBN stays within 2 mV, VBP within 5 mV and the swing w
      - 28.80 x 7.56
      - 217.7
    * - mcml_bias
-     - 96
-     - 46.08 x 7.56
-     - 348.4
+     - 141
+     - 67.68 x 7.56
+     - 511.7
 
-signoff's area figure takes the outer halves of the rails as well (230.4 and 368.6 um2). The filter takes 42 of mcml_buf's 60 sites. The larger loads fit mcml_buf's 60 sites and add one site to mcml_bias.
+signoff's area figure takes the outer halves of the rails as well (230.4 and 541.4 um2). The filter takes 42 of mcml_buf's 60 sites.
 
 Four hand checks run after each sign-off run. The V_sw,min check compares the swept 0.207 V at tt and 25 C, the input that steers 98 % of the tail to one side, with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.138 V, so the square law puts the 98 % point at 1.2 x 0.138 = 0.166 V, a ratio of 1.25. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
 
@@ -873,14 +883,14 @@ The figures below come from `make test` on commit 6704021 (`.ci/run` on a clean 
      - 52.3 (125 C, 11 uA)
      -
      - and2_swing_headroom, min 0
-   * - balance under mismatch, 30 samples (%)
-     - 9.67 at worst
-     - 32.3 at worst at -40 C
+   * - balance under mismatch, 30 samples, commit 98b2ae0 (%)
+     - 9.14 at worst
+     - 30.4 at worst at -40 C
      - and2_balance_mismatch, and2_balance_mismatch_cold (open, Q1)
-   * - resting current under mismatch, 30 samples (% of I_tail)
-     - 3.63 at worst
-     - 2.90 at worst at -40 C
-     - and2_rest_current_mismatch (open), and2_rest_current_mismatch_cold
+   * - resting current under mismatch, 30 samples, commit 98b2ae0 (% of I_tail)
+     - 4.47 at worst
+     - 3.54 at worst at -40 C
+     - and2_rest_current_mismatch, and2_rest_current_mismatch_cold (both open)
    * - delay at fan-out 4 from A, B and both, rising and falling output (ps)
      - 842, 852; 606, 587; 886, 624
      - 921, 938; 663, 636; 979, 675
@@ -936,14 +946,14 @@ The figures below come from `.ci/run` on a clean clone of commit 6203f47, on the
      - 0.003 / 0.0001
      - 0.74 / 1.28
      - xor2_balance, ao21_balance, max 10
-   * - balance under mismatch, 30 samples (%)
-     - 12.9 / 41.7 at -40 C
-     - 10.4 / 35.3 at -40 C
-     - the balance mismatch rows (open)
-   * - resting current under mismatch, 30 samples (% of I_tail)
-     - 4.19 / 2.94 at -40 C
-     - 6.52 / 6.68 at -40 C
-     - the resting-current mismatch rows (xor2 at tt and both of ao21 open)
+   * - balance under mismatch, 30 samples, commit 98b2ae0 (%)
+     - 7.00 / 28.0 at -40 C
+     - 10.9 / 43.5 at -40 C
+     - the balance mismatch rows (open but xor2 at tt)
+   * - resting current under mismatch, 30 samples, commit 98b2ae0 (% of I_tail)
+     - 3.67 / 3.41 at -40 C
+     - 5.32 / 5.59 at -40 C
+     - the resting-current mismatch rows (all open)
    * - delay at fan-out 4, rising and falling output (ps)
      - from A 750 to 796, from B 450 to 457 / from A 828 to 874, from B 490 to 502
      - from A1 1714, 1656, from A2 1465, 1469, from B 560 to 572 / from A1 1879, 1831, from A2 1606, 1613, from B 613 to 625
@@ -980,7 +990,7 @@ Beside the kit's cells, at tt, the kit's delays from its typical Liberty at 0.09
      - 48 uW / 2.5 uW
      - 10.72 / not run
    * - mcml_bias
-     - 348.4
+     - 511.7
      -
      - not given
      -
@@ -992,12 +1002,14 @@ Reference current and start-up
 
 The library works with IREF from 9 to 11 uA (10 uA within 10 %). Every tail follows IREF one to one, so I_tail is 2 x IREF and a cell's I_cell scales with IREF. The figures that name a current (I_tail, I_cell, the resting current and the ripple) are stated at 10 uA, where the rows rest_current and tail_current are judged. At the ends of the range the bias row, swing_margin, swing_headroom and stack_headroom run as well, at tt and ss, and all hold (tables above). At 11 uA, ss and -40 C VBP is 0.172 V, and at 11 uA, ss and 125 C it is 0.094 V, where the OTA no longer holds the swing exactly to its reference (design review Q2). Outside the range the headroom goes first: at 11 uA, ss and 125 C the tail keeps 49 mV over its saturation voltage settled, and the margin at the inputs' crossing is not measured for mcml_buf (design review Q3).
 
-The bias bench starts the row in two ways: with IREF ideal and present from t = 0, and with IREF from a PMOS mirror (two 4 um by 2 um devices) on the same rising VDD, whose input sink needs about 0.1 V as a reference block's NMOS would. VDD ramps from 0 in 10 ns or in 1 us. With a 10 ns ramp the driven gate's output first holds 90 % of its settled swing, with the right sign, 29 to 53 ns after VDD reaches 90 % (tt at 25 C and ss at 125 C, 9 to 11 uA, either IREF). With a 1 us ramp it does so before VDD reaches 90 % at those corners. The swing then overshoots, because VBP starts high and the loads are off while VBN has already come up: it peaks at 2.6 to 4.0 times its settled value and stays above 110 % of it for 40 to 470 ns (tt at 25 C and ss at 125 C, commit 586dbed). A gate's logic value is valid through the overshoot, but its levels are not, so data at MCML levels is ready once the bias row has settled, 874 ns after VDD reaches 90 % at worst. At ss and -40 C (`signoff sim signoff/mcml.toml bias --corner ss,tt --at temp=-40`, same cells) the output first holds 90 % of its swing 337 to 585 ns after VDD reaches 90 % and settling ends by 870 ns. The bench does not run the ff corner.
+The bias bench starts the row in two ways: with IREF ideal and present from t = 0, and with IREF from a PMOS mirror (two 4 um by 2 um devices) on the same rising VDD, whose input sink needs about 0.1 V as a reference block's NMOS would. VDD ramps from 0 in 10 ns or in 1 us. With a 10 ns ramp the driven gate's output first holds 90 % of its settled swing, with the right sign, 28 to 53 ns after VDD reaches 90 % (tt at 25 C and ss at 125 C, 9 to 11 uA, either IREF). With a 1 us ramp it does so before VDD reaches 90 % at those corners. The swing then overshoots, because VBP starts high and the loads are off while VBN has already come up: it peaks at 2.5 to 4.0 times its settled value and stays above 110 % of it for 30 to 438 ns (tt at 25 C and ss at 125 C, commit 98b2ae0). A gate's logic value is valid through the overshoot, but its levels are not, so data at MCML levels is ready once the bias row has settled, 674 ns after VDD reaches 90 % at worst. At ss and -40 C (`signoff sim signoff/mcml.toml bias --corner ss,tt --at temp=-40`, same cells) the output first holds 90 % of its swing 97 to 547 ns after VDD reaches 90 % and settling ends by 818 ns. The bench does not run the ff corner.
 
 Mismatch
 --------
 
 The rows balance_mismatch, rest_current_mismatch and swing_margin_mismatch run the swing and dc_switch benches over 30 fixed mismatch samples at tt and 25 C with the kit's mismatch models, and balance_mismatch_cold and rest_current_mismatch_cold do the same at ss and -40 C. Every sample must hold the matched row's limit, because each instance is one draw: its own low levels feed its own fan-out, its own offset adds to its own ripple against the stated I_cell, and a gate that does not steer fails its logic. The probe copies in the benches, which give the tail's and the pair's saturation voltages, carry the copied device's current at its own terminal voltages and have no mismatch of their own, so no sample is voided. The reference's PMOS mirror in the swing bench has no mismatch either, because IREF's own accuracy is the IREF range's business.
+
+The cold resting-current rows of mcml_and2 and mcml_xor2 miss on the present draw of their 30 samples, 3.54 and 3.41 % at worst. On other sets of 30 samples (`signoff sim` with --seed 1000 to 4000 for mcml_and2, 1000 and 2000 for mcml_xor2) they miss with the mcml_bias of commit 7c2a9fb as well, in 11 of 120 and 5 of 60 samples, against 10 of 120 and 5 of 60 with the present one, so about one instance in twelve exceeds 3 % there. The rows rest_current_mismatch of mcml_buf and xor2_balance_mismatch hold on the present draw and missed on the earlier one. With --seed 1000 the first misses with the present mcml_bias (3.08 %) and holds with the earlier one (2.70 %), and the second misses with both (10.28 and 10.55 %). These rows sit at their limits, and the draw decides them.
 
 .. list-table:: Mismatch rows, 30 samples (commit 586dbed, extracted)
    :header-rows: 1

@@ -34,7 +34,7 @@ and Python 3.10 or later with its venv module. The first `make` creates a virtua
 | `python3 study/two_level.py [--topology NAME ...]` | the two-level topologies of mcml_and2 behind the filter on schematics, driven and loaded by the extracted mcml_buf, outside CI |
 | `python3 study/mismatch_terms.py [--cell CELL] [GROUP ...]` | the mismatch study, outside CI: a cell's mismatch rows over signoff's 30 samples on the schematics, with one group of devices at a time without mismatch (mcml_buf at tt; mcml_and2, mcml_xor2 or mcml_ao21 cold at ss; or mcml_and2_tt, mcml_xor2_tt or mcml_ao21_tt) |
 | `python3 study/split_terms.py` | the misses of mcml_xor2 and mcml_ao21 outside the mismatch rows, on signoff's decks and extractions, with one element of the cell at a time made ideal, outside CI |
-| `python3 study/bias_loop.py FOLDER [--sweep]` | the VBP loop study, outside CI: loop gain and phase margin of mcml_bias at MRL's gates on the netlists in FOLDER (as `signoff sim` leaves them), with one element at a time made ideal, or over corners, IREF and gate counts |
+| `python3 study/bias_loop.py FOLDER [--sweep \| --second]` | the VBP loop study, outside CI: loop gain and phase margin of mcml_bias at MRL's gates on the netlists in FOLDER (as `signoff sim` leaves them), with one element at a time made ideal, over corners, IREF and gate counts, or against the closed loop's ring |
 
 `make test` fails when signoff fails. Each phase prints its wall time and the core-minutes it used.
 
