@@ -14,7 +14,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "study" / "bias_loop"
 CONFIG = "signoff/mcml.toml"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CORNERS = {"tt": 1.20, "ss": 1.08, "ff": 1.32}
@@ -30,6 +29,13 @@ TERMS = {
 
 class StudyError(Exception):
     pass
+
+
+def models():
+    """The kit's ngspice folder under PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise StudyError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 @dataclass(frozen=True)
@@ -99,6 +105,7 @@ def edit(lines, variant, values):
     if not loads:
         raise StudyError("mcml_bias has no PMOS with its gate on VBP, so the loop has nowhere to open")
 
+    # the ideal copies stop at the rails as the real mirrors do, or the operating point runs away
     if variant == "ideal mirrors":
         extra += [f"va1 VDD a1 {values['vdd'] - values['a1']:.6g}", f"va2 VDD a2 {values['vdd'] - values['a2']:.6g}",
                   "bmirror VDD VBP i = i(va2) - i(va1) - 1m * max(v(VBP) - v(VDD), 0) + 1m * max(v(VSS) - v(VBP), 0)",
@@ -146,7 +153,7 @@ def ringing_deck(point, netlist):
 def deck(point, netlist, analysis, values=None):
     vdd = CORNERS[point.corner]
     lines = [f"* bias loop, {point.label()}",
-             f".lib {MODELS}/models/cornerMOSlv.lib mos_{point.corner}",
+             f".lib {models()}/models/cornerMOSlv.lib mos_{point.corner}",
              f".temp {point.temp:g}", netlist,
              f"vdd vdd 0 {vdd}", f"iref vdd iref {point.iref:g}",
              "xbias iref vbn vbp vdd 0 mrlg mcml_bias",
@@ -240,7 +247,7 @@ def least(results):
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
-        (MODELS / ".spiceinit").read_text().replace("$PDK_ROOT", str(MODELS.parents[2])).replace("$PDK", "ihp-sg13g2"))
+        (models() / ".spiceinit").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2"))
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr

@@ -148,3 +148,9 @@ def test_ringing_deck_counts_ten_periods_after_the_step():
     text = study.ringing_deck(point, "* netlist")
     assert "rise=1 from=500n" in text and "rise=11 from=500n" in text
     assert "let ring_mhz = 10 / (last - first) / 1e6" in text
+
+
+def test_a_deck_without_the_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(StudyError):
+        study.deck(study.Point("ss", -40, 9e-6, 0), "* netlist", "ac")
