@@ -23,11 +23,11 @@ xrest a a_n y2 y2_n vbn vbp vdd2 0 mcml_buf m={gates - 1}
 .option method=gear
 .control
 set num_threads=1
-tran 0.1n 800n 0 0.2n
+tran 0.1n 600n 0 0.2n
 
-* a loop that settles holds VBP still from 400 ns after the step on; one that rings does not
-meas tran vbp_max max v(vbp) from=500n to=800n
-meas tran vbp_min min v(vbp) from=500n to=800n
+* a loop that settles holds VBP still from 300 ns after the step on; one that rings does not
+meas tran vbp_max max v(vbp) from=400n to=600n
+meas tran vbp_min min v(vbp) from=400n to=600n
 let vbp_pp_mv = (vbp_max - vbp_min) * 1e3
 print vbp_pp_mv
 
@@ -36,12 +36,12 @@ print vbp_pp_mv
 let ngates = v(gates)
 if ngates[0] > 0
   let out = v(y1) - v(y1_n)
-  meas tran out_max max out from=500n to=800n
-  meas tran out_min min out from=500n to=800n
+  meas tran out_max max out from=400n to=600n
+  meas tran out_min min out from=400n to=600n
   let out_pp_mv = (out_max - out_min) * 1e3
-  meas tran idd_max max i(vdd1) from=500n to=800n
-  meas tran idd_min min i(vdd1) from=500n to=800n
-  meas tran idd_avg avg i(vdd1) from=500n to=800n
+  meas tran idd_max max i(vdd1) from=400n to=600n
+  meas tran idd_min min i(vdd1) from=400n to=600n
+  meas tran idd_avg avg i(vdd1) from=400n to=600n
   let idd_pp_pct = (idd_max - idd_min) / abs(idd_avg) * 100
   print out_pp_mv idd_pp_pct
 end

@@ -190,9 +190,9 @@ These were found while the first two cells were designed and drawn. Each figure 
      - The redrawn layout. The template is left as it is, because a change to the pin pitch or span is a change to the plan, which needs its own review.
      - The ripple bench prints both delays at every point; the delay hand check after each sign-off run; the pins-only variant of the ripple study. Open in signoff/pending.
    * - D6
-     - With 0 to 2 gates on its row at -40 C the VBP loop rang (-19 degrees at ss, 9 uA).
+     - With 0 to 2 gates at -40 C the VBP loop rang (-19 degrees at ss, 9 uA).
      - high
-     - MCB 96 um2 behind MCR, MO5 1.5 um, MO8 and MO9 8 um: 51.8 degrees at least.
+     - MCB 96 um2 behind MCR, MO5 1.5 um, MO8 and MO9 8 um: at least 51.8 degrees.
      - Row bias_gates.
 
 Review of the replica departure
@@ -1513,7 +1513,7 @@ The loads were therefore resized to 2 um by 0.83 um, the same W/L with 2.8 times
 VBP loop taken apart
 --------------------
 
-`python3 study/bias_loop.py FOLDER` takes the extracted mcml_bias and mcml_buf from a folder of netlists that `signoff sim` leaves, opens the VBP loop at MRL's gates, holds the operating point through a 1 MH inductor, drives the gates through 1 F and takes the loop gain as -v(VBP) over v(MRL gate) from 1 kHz to 10 GHz. Each term replaces one element by an ideal one, and the same netlist runs the transient of the bench bias_gates with the loop closed. The figures come from the netlists of `signoff sim signoff/mcml.toml bias_gates` on commit 0823db3, at ss, 1.08 V, -40 C and IREF 9 uA, with no gate and with one gate on the row.
+`python3 study/bias_loop.py FOLDER` takes the extracted mcml_bias and mcml_buf from a folder of netlists that `signoff sim` leaves, opens the VBP loop at MRL's gates, holds the operating point through a 1 MH inductor, drives the gates through 1 F and takes the loop gain as -v(VBP) over v(MRL gate) from 1 kHz to 10 GHz. Each term replaces one element by an ideal one, and the same netlist runs the transient of the bench bias_gates with the loop closed, over 800 ns with VBP read over the last 300 ns. The figures come from the netlists of `signoff sim signoff/mcml.toml bias_gates` on commit 0823db3, at ss, 1.08 V, -40 C and IREF 9 uA, with no gate and with one gate on the row.
 
 .. list-table:: VBP loop, phase margin (degrees), crossover (MHz) and VBP peak to peak after the IREF step (mV)
    :header-rows: 1

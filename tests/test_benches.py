@@ -258,7 +258,7 @@ def test_bias_gates_takes_the_peak_to_peak_of_a_lasting_ring_of_vbp(tmp_path, ri
 
 
 def test_bias_gates_reads_a_settled_step_of_vbp_as_still(tmp_path):
-    # the stand-in's VBP follows the IREF step through 20 ns, so 400 ns later it has settled
+    # the stand-in's VBP follows the IREF step through 20 ns, so 300 ns later it has settled
     text = run("bias_gates", tmp_path, gates=2)
     assert figures(text, "vbp_pp_mv") == [pytest.approx(0, abs=1e-3)]
 
