@@ -192,7 +192,7 @@ These were found while the first two cells were designed and drawn. Each figure 
    * - D6
      - With 0 to 2 gates at -40 C the VBP loop rang (-19 degrees at ss, 9 uA).
      - high
-     - MCB 96 um2 behind MCR, MO5 1.5 um, MO8 and MO9 8 um: at least 51.8 degrees.
+     - MCB 96 um2 behind MCR, MO5 1.5 um, MO8 and MO9 8 um: at least 51.7 degrees.
      - Row bias_gates.
 
 Review of the replica departure
@@ -1522,23 +1522,23 @@ VBP loop taken apart
      - no gate
      - one gate
    * - nothing (as drawn)
-     - -19.1, 85.8, 36.0
-     - -12.7, 80.0, 23.6
+     - -19.2, 85.8, 36.0
+     - -12.8, 80.0, 23.6
    * - OTA mirrors MO3, MO4 and MO6 to MO9, as current copies with the drawn output resistance
-     - 29.5, 114.1, 0.00
+     - 29.4, 114.1, 0.00
      - 32.7, 104.7, 0.00
    * - replica output LOW, as an amplifier of the replica's DC gain from VBP to MO2's gate
-     - 16.8, 132.8, 0.00
-     - 22.6, 122.1, 0.00
+     - 16.7, 132.8, 0.00
+     - 22.5, 122.1, 0.00
    * - swing reference at MO1's gate
-     - -33.0, 99.2, 51.6
+     - -33.1, 99.2, 51.6
      - -26.7, 93.1, 41.5
    * - replica supply VDDF (MRF removed)
      - -19.1, 92.2, 31.3
-     - -12.4, 86.0, 18.5
+     - -12.5, 86.0, 18.5
    * - VBN (MNR removed)
-     - -22.4, 87.7, 41.1
-     - -16.0, 81.7, 30.9
+     - -22.5, 87.7, 41.1
+     - -16.1, 81.7, 30.9
 
 The loop's DC gain is 48 dB here, the replica giving -12.5 from MRL's gate to LOW and the OTA 21 into 0.43 MOhm at VBP, against 37 dB at tt and 25 C, because MRL runs past its saturation voltage in the cold. With only MCB and MRL's gates on VBP the output pole puts the crossover at 86 MHz, where the OTA's mirrors and the replica's output node each add a pole. Either one made ideal leaves the loop stable, so both are terms. The swing reference moves with LOW and lowers the loop gain a little, and VDDF and VBN are not terms. As a second simulation of the method, `--second` compares the opened loop with the closed one at the as-drawn point without a gate: the opened loop's phase turns by 180 degrees at 65.2 MHz with 4.5 dB of gain, and the closed loop rings at 70.0 MHz.
 

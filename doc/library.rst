@@ -138,7 +138,7 @@ MCB and MCR hold VBP still while the row switches and keep the VBP loop stable w
 
 The OTA's tail MO5 carries 15 uA, three quarters of I_tail, so that at power-up the OTA pulls VBP down from VDD against MCB and a row of loads within the settling limit, and MO8 and MO9 are sized for that current.
 
-`python3 study/bias_loop.py FOLDER --sweep` opens the loop at MRL's gates on the extraction and gives its phase margin over tt, ss and ff, -40, 25 and 125 C, 9 and 11 uA, and 0, 1, 2, 5, 10, 20, 52 and 200 gates on the row. On commit 98b2ae0 the least margin is 51.8 degrees (ss, -40 C, 9 uA, 5 gates, crossover at 61 MHz), 57.1 degrees with no gate there, and the loop gain at DC is 13.8 dB (ss, 125 C, 11 uA, where MO9 leaves saturation) to 46.4 dB.
+`python3 study/bias_loop.py FOLDER --sweep` opens the loop at MRL's gates on the extraction and gives its phase margin over tt, ss and ff, -40, 25 and 125 C, 9 and 11 uA, and 0, 1, 2, 5, 10, 20, 52 and 200 gates on the row. On commit 98b2ae0 the least margin is 51.7 degrees (ss, -40 C, 9 uA, 5 gates, crossover at 61 MHz), 57.0 degrees with no gate there, and the loop gain at DC is 13.8 dB (ss, 125 C, 11 uA, where MO9 leaves saturation) to 46.4 dB.
 
 The benches judge one bias cell with 0, 1 and 2 gates on its row at -40 C (bias_gates, tt and ss, 9 to 11 uA), where VBP must stay within 1 mV peak to peak from 300 to 500 ns after a 5 % step of IREF, and with a row of 52 gates at tt and 25 C and at ss and 125 C (bias), where VBN, VBP and the swing must settle within 1000 ns. No bench judges another number of gates per bias cell.
 

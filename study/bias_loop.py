@@ -123,20 +123,29 @@ def edit(lines, variant, values):
     return [head + " mrlg", *out, *extra, tail]
 
 
+def unwrapped(points):
+    """The loop gain's phase in radians at each point, continued across the +-180 degree cut."""
+    phases = [cmath.phase(points[0][1])]
+    for _, gain in points[1:]:
+        step = (cmath.phase(gain) - phases[-1] + math.pi) % (2 * math.pi) - math.pi
+        phases.append(phases[-1] + step)
+    return phases
+
+
+def between(points, index, share):
+    """The frequency a share of the way from point index - 1 to point index, on a log scale."""
+    low, high = points[index - 1][0], points[index][0]
+    return math.exp(math.log(low) + share * math.log(high / low))
+
+
 def phase_crossing(points):
     """The frequency at which the loop gain's phase has turned by 180 degrees from DC, and its gain there in dB."""
-    phase = last = cmath.phase(points[0][1])
-    start = phase
-    for index, (frequency, gain) in enumerate(points):
-        angle = cmath.phase(gain)
-        step = (angle - last + math.pi) % (2 * math.pi) - math.pi
-        phase, last = phase + step, angle
-        if index and start - phase >= math.pi:
-            before = start - (phase - step)
-            share = (math.pi - before) / -step
-            crossing = math.exp(math.log(points[index - 1][0]) + share * math.log(frequency / points[index - 1][0]))
-            low, high = (20 * math.log10(abs(value)) for value in (points[index - 1][1], gain))
-            return crossing, low + share * (high - low)
+    phases = unwrapped(points)
+    for index in range(1, len(points)):
+        if phases[0] - phases[index] >= math.pi:
+            share = (phases[0] - math.pi - phases[index - 1]) / (phases[index] - phases[index - 1])
+            low, high = (20 * math.log10(abs(points[at][1])) for at in (index - 1, index))
+            return between(points, index, share), low + share * (high - low)
     raise StudyError("the loop gain's phase does not turn by 180 degrees within the sweep")
 
 
@@ -220,21 +229,14 @@ def margin(points):
     dc = points[0][1]
     if abs(dc) <= 1:
         raise StudyError("the loop gain is under 1 at the lowest frequency, so it has no crossover")
-    phase = last = cmath.phase(dc)
-    crossing = None
-    for index, (frequency, gain) in enumerate(points):
-        angle = cmath.phase(gain)
-        step = (angle - last + math.pi) % (2 * math.pi) - math.pi
-        phase, last = phase + step, angle
-        if index and abs(gain) <= 1 < abs(points[index - 1][1]):
-            before, after = abs(points[index - 1][1]), abs(gain)
+    phases = unwrapped(points)
+    for index in range(1, len(points)):
+        before, after = abs(points[index - 1][1]), abs(points[index][1])
+        if after <= 1 < before:
             share = math.log(before) / (math.log(before) - math.log(after))
-            frequency = math.exp(math.log(points[index - 1][0]) + share * math.log(frequency / points[index - 1][0]))
-            crossing = ((math.degrees(phase - step * (1 - share)) + 360) % 360 - 180, frequency)
-            break
-    if crossing is None:
-        raise StudyError("the loop gain does not fall to 1 within the sweep")
-    return crossing[0], crossing[1], 20 * math.log10(abs(dc))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return (math.degrees(phase) + 360) % 360 - 180, between(points, index, share), 20 * math.log10(abs(dc))
+    raise StudyError("the loop gain does not fall to 1 within the sweep")
 
 
 def least(results):
