@@ -119,6 +119,76 @@ def abstract(gds, name, ports, directions=None, source=None, blanket=False):
     return "\n".join(lines)
 
 
+def read_pins(text):
+    """The rectangles of each pin of each macro in LEF text on each layer, as {macro: {pin: {layer: [(x1, y1, x2,
+    y2)]}}}. A line inside a pin that this reader does not know, or a file with no macro, fails."""
+    macros, macro, pin, layer = {}, None, None, None
+    for line_number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"line {line_number}: {raw.strip()}"
+        if pin is not None:
+            if words == ["END", pin]:
+                pin, layer = None, None
+            elif words[0] in ("DIRECTION", "USE", "SHAPE") or words in (["PORT"], ["END"]):
+                pass
+            elif words[0] == "LAYER" and len(words) == 3 and words[2] == ";":
+                layer = words[1]
+                macros[macro][pin].setdefault(layer, [])
+            elif words[0] == "RECT" and len(words) == 6 and words[5] == ";" and layer is not None:
+                try:
+                    macros[macro][pin][layer].append(tuple(float(value) for value in words[1:5]))
+                except ValueError:
+                    raise LefError(f"a garbled rectangle at {where}") from None
+            else:
+                raise LefError(f"an unread line in the pin {pin} at {where}")
+        elif words[0] == "MACRO" and len(words) == 2:
+            macro = words[1]
+            macros[macro] = {}
+        elif words[0] == "PIN" and len(words) == 2:
+            if macro is None:
+                raise LefError(f"a pin outside a macro at {where}")
+            pin = words[1]
+            macros[macro][pin] = {}
+        elif macro is not None and words == ["END", macro]:
+            macro = None
+    if pin is not None or macro is not None:
+        raise LefError(f"the LEF text ends inside {'the pin ' + pin if pin else 'the macro ' + macro}")
+    if not macros:
+        raise LefError("the LEF text holds no macro")
+    return macros
+
+
+def pin_column(shapes, pin):
+    """The x of the one vertical Metal2 stripe that a signal pin is drawn as."""
+    stripes = shapes.get("Metal2", [])
+    centres = {round((left + right) / 2, 3) for left, _, right, _ in stripes}
+    if not stripes or len(centres) != 1:
+        raise LefError(f"the pin {pin} is not one Metal2 stripe: {len(stripes)} Metal2 rectangles at "
+                       f"x = {', '.join(number(x) for x in sorted(centres)) or 'none'}")
+    return centres.pop()
+
+
+def pair_faults(text):
+    """Each differential pair X and X_N of each macro whose two Metal2 pins are not on adjacent site tracks, one
+    site pitch apart; an X_N with no X is a fault as well."""
+    faults = []
+    for macro, pins in read_pins(text).items():
+        for pin in sorted(pins):
+            if not pin.endswith("_N"):
+                continue
+            true = pin[:-2]
+            if true not in pins:
+                faults.append(f"{macro}: the pin {pin} has no partner {true}")
+                continue
+            apart = abs(pin_column(pins[pin], pin) - pin_column(pins[true], true))
+            if abs(apart - template.SITE) > 1e-6:
+                faults.append(f"{macro}: {true} and {pin} lie {number(apart)} um apart, not on adjacent Metal2 "
+                              f"tracks {number(template.SITE)} um apart")
+    return faults
+
+
 def rect(piece, scale):
     return " ".join(number(value * scale) for value in (piece.left, piece.bottom, piece.right, piece.top))
 
