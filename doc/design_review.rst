@@ -153,7 +153,7 @@ The review of the changes also measured two figures of the plan outside them. A 
 Findings of the design work
 ---------------------------
 
-These were found while the first two cells were designed and drawn. Each figure comes from the run named in its row.
+These were found while the cells were designed and drawn. Each figure comes from the run named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +194,11 @@ These were found while the first two cells were designed and drawn. Each figure 
      - high
      - MCB 96 um2 behind MCR, MO5 1.5 um, MO8 and MO9 8 um: at least 51.7 degrees.
      - Row bias_gates.
+   * - D7
+     - mcml_ao21 nested its left pins as A1, A2, A2_N, A1_N, so A1 and A1_N lay three tracks apart.
+     - low
+     - The pin order A2, A2_N, A1, A1_N, with A1's wires still on either side of VDDF.
+     - tests/test_pin_pairs.py on every committed LEF.
 
 Review of the replica departure
 -------------------------------

@@ -547,7 +547,7 @@ mcml_ao21 is Y = A1 A2 + B, and crossing Y and Y_N gives AOI21. It is the first 
 
 I_cell is the sum of both tails, 40 uA, and the filter is scaled with it, so it drops what the replica's does and keeps mcml_buf's time constant. The resting-current rows take the offset from I_cell over one I_tail, so each tail's offset counts twice against the same limit. The headroom budget of each gate is mcml_and2's, and no input is shifted.
 
-The layout comes from the two-row router. The four capacitor halves sit at the left, then the inner gate and the outer gate, each in mcml_and2's order, with the filter PMOS and the inner loads above the inner gate's upper pairs and the outer loads above the outer gate's. A1 and A1_N take the outermost and innermost left pin tracks. A2 and A2_N, between them, reach their tracks inside the pin span over Metal3 jumps that pass over the pins nearer the devices; the jumps' Via2 cuts stand a riser pitch apart, because Magic joins Via2 cuts at the minimum space. B, B_N, Y and Y_N take the four rightmost pin tracks. The inner nets X and X_N carry text labels on their NMOS tracks, with no pin, so that benches can probe them under a layout fault. The cell is 258 sites wide, 123.84 um by 7.56 um (936.2 um2).
+The layout comes from the two-row router. The four capacitor halves sit at the left, then the inner gate and the outer gate, each in mcml_and2's order, with the filter PMOS and the inner loads above the inner gate's upper pairs and the outer loads above the outer gate's. The left pin tracks hold A2, A2_N, A1 and A1_N from the cell edge inward, so each pair stands on adjacent tracks. A1 reaches its pin on the lowest NMOS track, which passes under A1_N, and A1_N, next to the devices, on a track inside the pin span, so the two wires of A1 run on either side of VDDF over the capacitor halves. A2 and A2_N reach their tracks inside the span over Metal3 jumps that pass over A1 and A1_N. The jumps' Via2 cuts stand a riser pitch apart, because Magic joins Via2 cuts at the minimum space. B, B_N, Y and Y_N take the four rightmost pin tracks. The inner nets X and X_N carry text labels on their NMOS tracks, with no pin, so that benches can probe them under a layout fault. The cell is 258 sites wide, 123.84 um by 7.56 um (936.2 um2).
 
 Figures
 -------

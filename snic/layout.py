@@ -417,8 +417,8 @@ def route_rows(cell, nmos, pmos, pins=(), pin_track=1, names=()):
 
     pins lists (net, side, track) for pins at the left or right end of the rows: track "in" is a track inside the
     pin span, which only the pin next to the devices may take, "low" the lowest NMOS track, which passes under
-    the other pins, "p1" or "p2" a PMOS track above the pin span, and "jump" a track inside the span that hops
-    over the pins nearer the devices on Metal3. names lists inner nets that get a text label on their NMOS track."""
+    the pins nearer the devices, "p1" or "p2" a PMOS track above the pin span, and "jump" a track inside the span
+    that hops over the pins nearer the devices on Metal3. names lists inner nets that get a text label on their NMOS track."""
     for net, side, kind in pins:
         if side not in ("left", "right") or kind not in PIN_TRACKS:
             raise LayoutError(f"the pin {net} asks for side {side} and track {kind}")

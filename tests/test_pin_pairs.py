@@ -21,12 +21,7 @@ def test_the_library_has_abstracts():
                                             "mcml_xor2"]
 
 
-# mcml_ao21 nests its left pins A1, A2, A2_N, A1_N; a listed miss until its layout puts each pair side by side
-NESTED = pytest.mark.xfail(strict=True, reason="mcml_ao21 puts A1 and A1_N three tracks apart")
-
-
-@pytest.mark.parametrize("path", [pytest.param(path, marks=NESTED) if path.stem == "mcml_ao21" else path
-                                  for path in LEFS], ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", LEFS, ids=lambda path: path.stem)
 def test_each_pair_of_a_committed_abstract_is_on_adjacent_tracks(path):
     assert lef.pair_faults(path.read_text()) == []
 

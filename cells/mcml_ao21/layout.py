@@ -39,9 +39,10 @@ NMOS_ROW = ["MC1", "MC2", "MC3", "MC4", "MT1", "MA1", "MAN1", "MB1", "MD1", "MBN
             "MT2", "MA2", "MAN2", "MB2", "MD2", "MBN2", "MDN2", "ME2", "MEN2"]
 PMOS_ROW = [62.0, "MF1", "MF2", "MLA1", "MLB1", 40.0, "MLA2", "MLB2"]
 
-# the inputs of the inner gate on the left, B and the outputs on the right; A2 and A2_N hop over A1_N.
-# The inner gate's output pair is named in the layout for probes
-PINS = [("A1", "left", "low"), ("A2", "left", "jump"), ("A2_N", "left", "jump"), ("A1_N", "left", "in"),
+# the inputs of the inner gate on the left, each pair side by side; A2 and A2_N hop over A1 and A1_N, so that
+# A1 and A1_N take the tracks on either side of VDDF and couple into it equally. The inner gate's output pair is
+# named in the layout for probes
+PINS = [("A2", "left", "jump"), ("A2_N", "left", "jump"), ("A1", "left", "low"), ("A1_N", "left", "in"),
         ("B", "right", "in"), ("B_N", "right", "low"), ("Y", "right", "p1"), ("Y_N", "right", "p2")]
 
 
