@@ -171,8 +171,8 @@ def pin_column(shapes, pin):
 
 
 def pair_faults(text):
-    """Each differential pair X and X_N of each macro whose two Metal2 pins are not on adjacent site tracks, one
-    site pitch apart; an X_N with no X is a fault as well."""
+    """Each differential pair X and X_N of each macro whose two Metal2 pins are not on adjacent site-centre
+    tracks, one site pitch apart; an X_N with no X is a fault as well."""
     faults = []
     for macro, pins in read_pins(text).items():
         for pin in sorted(pins):
@@ -182,7 +182,12 @@ def pair_faults(text):
             if true not in pins:
                 faults.append(f"{macro}: the pin {pin} has no partner {true}")
                 continue
-            apart = abs(pin_column(pins[pin], pin) - pin_column(pins[true], true))
+            columns = {one: pin_column(pins[one], one) for one in (true, pin)}
+            for one, x in columns.items():
+                step = (x - template.SITE / 2) / template.SITE
+                if abs(step - round(step)) > 1e-6:
+                    faults.append(f"{macro}: the pin {one} at x = {number(x)} um is on no site-centre track")
+            apart = abs(columns[pin] - columns[true])
             if abs(apart - template.SITE) > 1e-6:
                 faults.append(f"{macro}: {true} and {pin} lie {number(apart)} um apart, not on adjacent Metal2 "
                               f"tracks {number(template.SITE)} um apart")

@@ -40,11 +40,19 @@ def test_a_pair_one_track_apart_in_either_order_holds(pins):
     assert lef.pair_faults(macro(*pins)) == []
 
 
-@pytest.mark.parametrize("apart", [0.96, 0.485, 0.475, 1.44])
-def test_a_pair_not_one_track_apart_fails(apart):
-    faults = lef.pair_faults(macro(("A", 0.72), ("A_N", 0.72 + apart), ("B", 5.0), ("B_N", 5.48)))
-    assert faults == [f"pairs: A and A_N lie {lef.number(apart)} um apart, "
-                      "not on adjacent Metal2 tracks 0.48 um apart"]
+@pytest.mark.parametrize("apart, on_track", [(0.96, True), (0.485, False), (0.475, False), (1.44, True)])
+def test_a_pair_not_one_track_apart_fails(apart, on_track):
+    faults = lef.pair_faults(macro(("A", 0.72), ("A_N", 0.72 + apart), ("B", 5.04), ("B_N", 5.52)))
+    off = [] if on_track else [f"pairs: the pin A_N at x = {lef.number(0.72 + apart)} um is on no site-centre track"]
+    assert faults == off + [f"pairs: A and A_N lie {lef.number(apart)} um apart, "
+                            "not on adjacent Metal2 tracks 0.48 um apart"]
+
+
+@pytest.mark.parametrize("offset", [0.005, -0.005])
+def test_a_pair_one_pitch_apart_but_off_the_tracks_fails(offset):
+    faults = lef.pair_faults(macro(("A", 0.72 + offset), ("A_N", 1.20 + offset)))
+    assert faults == [f"pairs: the pin A at x = {lef.number(0.72 + offset)} um is on no site-centre track",
+                      f"pairs: the pin A_N at x = {lef.number(1.20 + offset)} um is on no site-centre track"]
 
 
 def test_the_nested_order_of_two_pairs_fails_for_the_outer_pair_only():
