@@ -199,6 +199,11 @@ These were found while the cells were designed and drawn. Each figure comes from
      - low
      - The pin order A2, A2_N, A1, A1_N, with A1's wires still on either side of VDDF.
      - tests/test_pin_pairs.py on every committed LEF.
+   * - D8
+     - The manual dated valid data from a gate driven at the rails, limited Q1 to ss and -40 C, and named no corners for the rows.
+     - low
+     - Restated in the manual.
+     - Runs outside CI on commit 4e0c587.
 
 Review of the replica departure
 -------------------------------
@@ -698,7 +703,7 @@ Every bench's time step or sweep step was set from a comparison at its worst poi
      - 24 / 13
    * - bias, ss, 125 C, IREF 9 uA from the mirror, 10 ns ramp (the slowest settling)
      - 0.5 ns / 1 ns / 2 ns
-     - settling 873.5, 869.1, 550.7 / 873.7, 869.3, 550.5 / 872.0, 867.5, 549.9 ns; first valid data 36.5 / 37.0 / 37.0 ns; overshoot 3.43 for 467.4 / 467.1 / 468.0 ns
+     - settling 873.5, 869.1, 550.7 / 873.7, 869.3, 550.5 / 872.0, 867.5, 549.9 ns; valid_ns 36.5 / 37.0 / 37.0 ns; overshoot 3.43 for 467.4 / 467.1 / 468.0 ns
      - 33 / 12 / 9
    * - swing, tt, 25 C (the filter's time constant, read by the filter hand check)
      - 10 ps / 50 ps
@@ -1393,7 +1398,7 @@ The table takes every finding of this record, and of the plan's design review (s
      - Rows rest_current_mismatch_cold, and2_rest_current_mismatch, and2_rest_current_mismatch_cold, xor2_rest_current_mismatch, xor2_rest_current_mismatch_cold, ao21_rest_current_mismatch and ao21_rest_current_mismatch_cold run and miss (pending keys mcml:spec:ROW for each). Row rest_current_mismatch holds on the present draw of its samples and misses with --seed 1000 (manual, Mismatch).
    * - Q6
      - At start-up the swing overshoots while VBP is high and VBN low.
-     - The bias bench prints the first valid data and the overshoot, and row bias holds the settling within 1000 ns. tests/test_benches.py::test_bias_reports_the_start_up_overshoot_and_its_length.
+     - The bias bench prints when its driven gate first holds 90 % of its swing, and the overshoot, and row bias holds the settling within 1000 ns. tests/test_benches.py::test_bias_reports_the_start_up_overshoot_and_its_length.
      - Open (pending key bias:startup_overshoot).
    * - G1
      - mcml_buf missed 10 % ripple, and the loads were taken as the main term.
@@ -1590,7 +1595,7 @@ An independent review took the resized loads, the IREF range of 9 to 11 uA, the 
      - At start-up MCB and the loads' gates pull VBP to 0.96 to 1.20 V, and the OTA that brings it back is biased from VBN, which IREF charges slowly into about 930 um2 of tail gates. After a 10 ns ramp the swing stays under 10 % of its final value for 100 to 350 ns and then peaks at 0.94 to 1.21 V. The swing is within its band 290 to 463 ns after VDD reaches 90 %, 40 % later than with the old loads at ss and -40 C. No state stuck.
      - medium
      - Open. Pull VBP down while VBN is low, and state the power-up time.
-     - The bias bench prints the first valid data and the overshoot, and the bias row holds the settling within 1000 ns at both ends of the IREF range; bias:startup_overshoot in signoff/pending.
+     - The bias bench prints when its driven gate first holds 90 % of its swing, and the overshoot, and the bias row holds the settling within 1000 ns at both ends of the IREF range; bias:startup_overshoot in signoff/pending.
 
 Cases that showed no fault: a 6 ns half period takes the output at fan-out 8, ss and -40 C to 94.5 to 97.1 % of its swing on the schematic (94.4 % at 5 ns there, 87.4 % at 5 ns on the extraction); balance at tt reached 9.3 % at worst over the review's 30 samples (sigma 3.8 points against 5.9 with the old loads) and 6.1 % at ss and 125 C; the loads stay in triode at tt, ss and 125 C and ff and -40 C by 24 mV or more; the OTA keeps control at ss and -40 C and at ff and -40 C; a driven gate's swing matches the replica within 1 mV; and with the inputs crossing the tail keeps 82 mV or more at -40 C.
 
@@ -1623,7 +1628,7 @@ The plan's review of the first two cells (G1 to G10) is repeated here with what 
      - Partly covered. The benches' probe copies carry the copied device's own current without mismatch of their own, so no sample is voided (tests on a stand-in tail 10 % narrower and wider than the copy). The rows balance_mismatch, rest_current_mismatch and swing_margin_mismatch judge every one of 30 samples at tt, and the cold rows at ss and -40 C. Balance holds at tt (7.8 % at worst) since the loads grew (Mismatch taken apart). The resting current at tt (3.17 %) and both cold rows (Q1, Q5) stand in signoff/pending.
    * - G6
      - IREF has no stated range, and start-up was shown only with an ideal IREF.
-     - Covered for the range and the start-up. The manual states 9 to 11 uA, and the bias row, swing_margin, swing_headroom and stack_headroom run at both ends at tt and ss. The bias bench also starts from a PMOS mirror on the rising VDD over ramps of 10 ns and 1 us, and prints the first valid data and the overshoot. The VBP hand check holds the upper end to the load's triode equation. The overshoot itself is open (Q6), and the OTA's range at ss and 125 C (Q2).
+     - Covered for the range and the start-up. The manual states 9 to 11 uA, and the bias row, swing_margin, swing_headroom and stack_headroom run at both ends at tt and ss. The bias bench also starts from a PMOS mirror on the rising VDD over ramps of 10 ns and 1 us, and prints when its driven gate first holds 90 % of its swing, and the overshoot. The VBP hand check holds the upper end to the load's triode equation. The overshoot itself is open (Q6), and the OTA's range at ss and 125 C (Q2).
    * - G7
      - The bench tests are skipped where ngspice is missing.
      - Covered. The bench tests fail when ngspice or the kit's models are missing, and `make` sets up its own Python environment, so `make test` on a fresh clone needs no step before it.

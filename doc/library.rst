@@ -35,6 +35,30 @@ Every logic signal is a pair of wires, X and X_N. Logic 1 puts X at the high lev
    * - drop of the supply filter
      - V_f
      - 27 mV (ff, 1.32 V, -40 C) to 58 mV (ss, 1.08 V, 125 C) in every cell
+   * - conditions of the specification
+     -
+     - tt at 1.20 V and ss at 1.08 V, -40 to 125 C, IREF 9 to 11 uA
+
+The cells' configuration judges every row at those conditions, at the temperatures and IREF that each row names. At ff the ripple of the two-level cells exceeds the 10 % limit, and every cell's ripple rises with its fan-out, so mcml_xor2 at 1.20 V exceeds it at fan-out 8 only.
+
+.. list-table:: Ripple at ff, -40 C and IREF 10 uA over fan-outs of 1, 4 and 8 (the ripple benches' decks of commit 4e0c587 on the ff models, run outside CI)
+   :header-rows: 1
+
+   * - cell
+     - 1.20 V (%)
+     - 1.32 V (%)
+   * - mcml_buf
+     - 3.6 to 5.6
+     - 6.0 to 8.3
+   * - mcml_and2
+     - 10.1 to 11.6
+     - 13.0 to 14.6
+   * - mcml_xor2
+     - 8.2 to 10.4
+     - 10.9 to 13.3
+   * - mcml_ao21
+     - 11.9 to 13.1
+     - 16.3 to 17.9
 
 Only sg13_lv_nmos and sg13_lv_pmos devices are used, with ntap1 and ptap1 taps. Each gate has one NMOS tail biased from VBN, one or two levels of NMOS differential pairs, two PMOS loads biased in triode from VBP, and a supply filter.
 
@@ -255,7 +279,26 @@ mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
      - 12 / 3, 3 each
      - filter capacitor, gate on VDDF
 
-The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads are sized for matching (see Mismatch), with the W/L that the swing needs and 2.8 times the gate area of the first cut (1.2 um by 0.5 um). They stay in triode at tt, at ss and 125 C and at ff and -40 C. At ss and -40 C the on load's drain voltage exceeds its saturation voltage by 18 to 38 mV over the IREF range (design review Q1), which the matched rows do not see but the mismatch rows do. With the filter's drop on their sources VBP comes down to 0.13 V at ss and 125 C (mcml_bias figures).
+The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads are sized for matching (see Mismatch), with the W/L that the swing needs and 2.8 times the gate area of the first cut (1.2 um by 0.5 um). They stay in triode at 125 C, at tt and 25 C, and at ff at -40 and 25 C. They leave triode at -40 C at both tt and ss, and in the two-level cells also at ss and 25 C at the low end of the IREF range. The on load's drain voltage then exceeds its saturation voltage (the model's VDSS) by the figures below, which the matched rows do not see but the mismatch rows do (design review Q1). With the filter's drop on their sources VBP comes down to 0.13 V at ss and 125 C (mcml_bias figures).
+
+.. list-table:: The on load's drain voltage less its VDSS, in mV at IREF 9, 10 and 11 uA, the largest over the input states (the swing benches' decks of commit 4e0c587 with a copy of each load at its own terminal voltages, run outside CI; a positive value leaves triode)
+   :header-rows: 1
+
+   * - corner
+     - mcml_buf
+     - mcml_and2, mcml_xor2, mcml_ao21
+   * - tt, 1.20 V, -40 C
+     - 7, -4, -14
+     - 30, 18, 6
+   * - ss, 1.08 V, -40 C
+     - 39, 30, 20
+     - 93, 80, 67
+   * - ss, 1.08 V, 25 C
+     - -19, -30, -41
+     - 8, -5, -18
+   * - ff, 1.32 V, -40 C
+     - -29, -40, -51
+     - -17, -30, -42
 
 The layout is drawn for speed, because the wiring on the outputs and on the driven inputs sets most of the delay. The pair devices have four fingers of 0.45 um, the tallest that fits between the tail's poly and the NWell, so each gate bar is short. The sources face the middle and meet the tail's drain column through one strip under the pairs. The loads sit side by side over the pairs, each 0.3 um from the middle so that its poly clears the input contacts, and a Metal1 strip over each pair's gate bar joins the pair's two drain columns and reaches out under its load's drain. Each load takes its gate contact over its inner finger. The inputs take the two middle tracks, with the gate contacts under the pins. Y lands on its strip from track 12. Y_N reaches track 13 through one Metal2 run above the input pins' ends, so Y_N carries about 0.3 fF more wire than Y and the two outputs no longer run side by side. The rest of the coupling between Y and Y_N is that of the two pins, which the template places on adjacent tracks.
 
@@ -706,7 +749,7 @@ The ripple bench drives the cell from an mcml_buf that drives nothing else and l
      - 94.8
      - 98.3
 
-The ripple limit of 10 % is met at every point, 5.2 % at worst (ss, fan-out 1, -40 C), which is also the one point that misses the stretch goal of 5 %. It was 4.6 % before the loads grew for matching. Without the filter the same bench gave 2.4 to 25.2 % (commit e3136e3, 5 ns half periods). At ff, 1.32 V and -40 C, which the cells' configuration does not run, the bench on the netlists of commit f925ed7 gave 8.5 % above I_cell at fan-out 8, and that point was not run again. The swing at the end of each half period is 97.3 % or more at fan-out 1 and 4, and 90.9 % at worst at fan-out 8 (ss, -40 C), against a limit of 90 %.
+The ripple limit of 10 % is met at every point, 5.2 % at worst (ss, fan-out 1, -40 C), which is also the one point that misses the stretch goal of 5 %. It was 4.6 % before the loads grew for matching. Without the filter the same bench gave 2.4 to 25.2 % (commit e3136e3, 5 ns half periods). The swing at the end of each half period is 97.3 % or more at fan-out 1 and 4, and 90.9 % at worst at fan-out 8 (ss, -40 C), against a limit of 90 %.
 
 The delay runs from the crossing of the driver's outputs to the crossing of the cell's outputs. The table gives the slower of the two edges, which differ by 11 ps at most. The schematic runs are `signoff sim signoff/mcml.toml ripple --schematic --at fanout=1,4` on the same commit.
 
@@ -1002,7 +1045,7 @@ Reference current and start-up
 
 The library works with IREF from 9 to 11 uA (10 uA within 10 %). Every tail follows IREF one to one, so I_tail is 2 x IREF and a cell's I_cell scales with IREF. The figures that name a current (I_tail, I_cell, the resting current and the ripple) are stated at 10 uA, where the rows rest_current and tail_current are judged. At the ends of the range the bias row, swing_margin, swing_headroom and stack_headroom run as well, at tt and ss, and all hold (tables above). At 11 uA, ss and -40 C VBP is 0.172 V, and at 11 uA, ss and 125 C it is 0.094 V, where the OTA no longer holds the swing exactly to its reference (design review Q2). Outside the range the headroom goes first: at 11 uA, ss and 125 C the tail keeps 49 mV over its saturation voltage settled, and the margin at the inputs' crossing is not measured for mcml_buf (design review Q3).
 
-The bias bench starts the row in two ways: with IREF ideal and present from t = 0, and with IREF from a PMOS mirror (two 4 um by 2 um devices) on the same rising VDD, whose input sink needs about 0.1 V as a reference block's NMOS would. VDD ramps from 0 in 10 ns or in 1 us. With a 10 ns ramp the driven gate's output first holds 90 % of its settled swing, with the right sign, 28 to 53 ns after VDD reaches 90 % (tt at 25 C and ss at 125 C, 9 to 11 uA, either IREF). With a 1 us ramp it does so before VDD reaches 90 % at those corners. The swing then overshoots, because VBP starts high and the loads are off while VBN has already come up: it peaks at 2.5 to 4.0 times its settled value and stays above 110 % of it for 30 to 438 ns (tt at 25 C and ss at 125 C, commit 98b2ae0). A gate's logic value is valid through the overshoot, but its levels are not, so data at MCML levels is ready once the bias row has settled, 674 ns after VDD reaches 90 % at worst. At ss and -40 C (`signoff sim signoff/mcml.toml bias --corner ss,tt --at temp=-40`, same cells) the output first holds 90 % of its swing 97 to 547 ns after VDD reaches 90 % and settling ends by 818 ns. The bench does not run the ff corner.
+The bias bench starts the row in two ways: with IREF ideal and present from t = 0, and with IREF from a PMOS mirror (two 4 um by 2 um devices) on the same rising VDD, whose input sink needs about 0.1 V as a reference block's NMOS would. VDD ramps from 0 in 10 ns or in 1 us, and times run from VDD at 90 %. While VBP is still high the loads are off and VBN has already come up, so a gate's outputs are not at their levels. The swing of the bench's driven gate, whose driver has its inputs at VDD and VSS, peaks at 2.5 to 4.0 times its settled value and stays above 110 % of it for 30 to 438 ns (tt at 25 C and ss at 125 C, CI run of commit 4e0c587). Inside a block every gate is driven at MCML levels and loaded by its fan-out, and its logic value, like its levels, is valid once the bias row has settled. That takes 818 ns after VDD reaches 90 % at worst, at ss and -40 C with 9 uA from the mirror and a 10 ns ramp (`signoff sim signoff/mcml.toml bias --corner ss,tt --at temp=-40` on commit 4e0c587, run outside CI), and less at the configured corners (mcml_bias figures). The bench also prints valid_ns, the time at which the driven gate's output first holds 90 % of its settled swing with the right sign. It is taken with the driver's inputs at the rails and no load on the driven gate, so it does not tell when data inside a block is valid. The bench does not run the ff corner.
 
 Mismatch
 --------
