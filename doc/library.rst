@@ -279,7 +279,7 @@ mcml_buf is the unit gate, Y = A. Crossing Y and Y_N gives the inverter.
      - 12 / 3, 3 each
      - filter capacitor, gate on VDDF
 
-The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads are sized for matching (see Mismatch), with the W/L that the swing needs and 2.8 times the gate area of the first cut (1.2 um by 0.5 um). They stay in triode at 125 C, at tt and 25 C, and at ff at -40 and 25 C. They leave triode at -40 C at both tt and ss, and in the two-level cells also at ss and 25 C at the low end of the IREF range. The on load's drain voltage then exceeds its saturation voltage (the model's VDSS) by the figures below, which the matched rows do not see but the mismatch rows do (design review Q1). With the filter's drop on their sources VBP comes down to 0.13 V at ss and 125 C (mcml_bias figures).
+The tail is long so that its current changes little with its drain voltage, and wide so that its saturation voltage stays at 0.25 to 0.30 V when hot. The pair is the narrowest and shortest that keeps V_sw,min below the swing at tt and 125 C, because a wider or longer pair lowers V_sw,max. The loads are sized for matching (see Mismatch), with the W/L that the swing needs and 2.8 times the gate area of the first cut (1.2 um by 0.5 um). They stay in triode at tt and ss at 125 C, at tt and 25 C, and at ff at -40 and 25 C. They leave triode at -40 C at both tt and ss, and in the two-level cells also at ss and 25 C at the low end of the IREF range. The on load's drain voltage then exceeds its saturation voltage (the model's VDSS) by the figures below, which the matched rows do not see but the mismatch rows do (design review Q1). With the filter's drop on their sources VBP comes down to 0.13 V at ss and 125 C (mcml_bias figures).
 
 .. list-table:: The on load's drain voltage less its VDSS, in mV at IREF 9, 10 and 11 uA, the largest over the input states (the swing benches' decks of commit 4e0c587 with a copy of each load at its own terminal voltages, run outside CI; a positive value leaves triode)
    :header-rows: 1
