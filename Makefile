@@ -21,7 +21,7 @@ ABUT_LEF := build/lef/mcml_abut.lef
 
 # benches written by scripts
 WRITTEN_BENCHES := build/benches/and2_swing.sp build/benches/xor2_swing.sp build/benches/ao21_swing.sp \
-	build/benches/ao21_ripple.sp
+	build/benches/ao21_ripple.sp build/benches/ao21_multi.sp
 
 .PHONY: all setup views lef-update abut-update pytest signoff test clean
 .DELETE_ON_ERROR:
@@ -56,6 +56,9 @@ build/benches/%_swing.sp: benches/two_level_swing.py
 
 build/benches/ao21_ripple.sp: benches/ao21_ripple.py benches/ao21_states.py
 	python3 benches/ao21_ripple.py $@
+
+build/benches/ao21_multi.sp: benches/ao21_multi.py benches/ao21_ripple.py benches/ao21_states.py
+	python3 benches/ao21_multi.py $@
 
 lef-update: $(BUILT_LEF) $(ABUT_LEF)
 	cp $(BUILT_LEF) $(ABUT_LEF) lef/

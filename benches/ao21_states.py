@@ -31,3 +31,16 @@ def single_input_walk():
         else:
             walk.append(stack.pop())
     return walk[::-1]
+
+
+def multi_input_walk():
+    """Every change of two or three inputs at once from every state, once each, as one closed walk from 000."""
+    edges = {state: [state ^ flips for flips in (0b110, 0b101, 0b011, 0b111)] for state in range(8)}
+    stack, walk = [0], []
+    while stack:
+        state = stack[-1]
+        if edges[state]:
+            stack.append(edges[state].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]

@@ -1230,7 +1230,7 @@ The figures below come from `make test` on commit 6704021 (extraction, `.ci/run`
 Coverage of the findings on the central cells
 ---------------------------------------------
 
-The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, over every point of each row, where every row that the table names as met was met again and every miss read as its pending row states. The fault internal_load_halved is caught there (ao21_balance fails under it), as are the six earlier faults. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions but no transition in which two or three inputs change together. mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,478 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks pass on it in the same run. Its logic item is pending as a tool item, since the array has no function to model.
+The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, over every point of each row, where every row that the table names as met was met again and every miss read as its pending row states. The fault internal_load_halved is caught there (ao21_balance fails under it), as are the six earlier faults. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions. The bench ao21_multi, added later, walks the 32 in which two or three inputs change together, at fan-out 1 (rows ao21_multi_move and ao21_multi_ripple). mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,478 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks pass on it in the same run. Its logic item is pending as a tool item, since the array has no function to model.
 
 .. list-table::
    :header-rows: 1
@@ -1311,7 +1311,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - V2
      - A two-level tail dips at the lower pair's crossing.
      - Rows and2_stack_headroom_crossing, xor2_stack_headroom_crossing and ao21_stack_headroom_crossing (each tail) at ss, -40 and 125 C, IREF 9 and 11 uA and fan-out 1. tests/test_benches.py::test_and2_ripple_crossing_headroom_follows_a_dip_of_the_tail, tests/test_two_level_benches.py::test_xor2_ripple_takes_the_tail_at_its_least_not_its_greatest, tests/test_two_level_benches.py::test_ao21_ripple_takes_each_tail_at_its_own_least and tests/test_two_level_benches.py::test_ao21_ripple_takes_the_output_tail_at_its_least_not_its_greatest.
-     - Covered for mcml_and2, mcml_xor2 and mcml_ao21. Transitions of two or three inputs at once in mcml_ao21 are not covered (pending key ao21:multi_input_transitions).
+     - Covered for mcml_and2, mcml_xor2 and mcml_ao21. In mcml_ao21 the transitions of two or three inputs at once are not covered for headroom (pending key ao21:multi_input_transitions).
    * - V3
      - The IREF pin sat too close to VDD for a PMOS mirror.
      - The benches swing, and2_swing, xor2_swing and ao21_swing take IREF from a PMOS mirror on VDD, so the rest-current and tail-current rows of every logic cell hold the pin's compliance.
@@ -1435,7 +1435,7 @@ The table takes every finding of this record, and of the plan's design review (s
    * - G9
      - Series-gated two-level cells missed ripple by 2 to 4 times.
      - Rows and2_ripple, xor2_ripple and ao21_ripple at fan-outs of 1, 4 and 8, over all twelve transitions of mcml_and2 and mcml_xor2 and the 24 single-input transitions of mcml_ao21. The fault balance_pair_removed must fail and2_ripple, and dummy_pair_removed and2_rest_current.
-     - Covered for mcml_and2 and mcml_xor2. Row ao21_ripple runs and misses (pending key mcml:spec:ao21_ripple). Transitions of two or three inputs at once in mcml_ao21 are not covered (pending key ao21:multi_input_transitions).
+     - Covered for mcml_and2 and mcml_xor2. Row ao21_ripple runs and misses (pending key mcml:spec:ao21_ripple). The transitions of two or three inputs at once in mcml_ao21 are judged at fan-out 1 by rows ao21_multi_move and ao21_multi_ripple; their swing at the end of a state and fan-outs 4 and 8 are not (pending key ao21:multi_input_transitions).
    * - G10
      - Every filter must drop what the replica's drops.
      - The stack-headroom rows of every logic cell take the filter's drop from the stack. The benches swing, and2_swing, xor2_swing and ao21_swing print filter_offset_mv, the cell's drop less the replica's, and tests/test_benches.py::test_swing_bench_takes_the_filter_drop_and_time_constant checks how the swing bench takes it.
@@ -1551,6 +1551,52 @@ VBP loop taken apart
      - -16.1, 81.7, 30.9
 
 The loop's DC gain is 48 dB here, the replica giving -12.5 from MRL's gate to LOW and the OTA 21 into 0.43 MOhm at VBP, against 37 dB at tt and 25 C, because MRL runs past its saturation voltage in the cold. With only MCB and MRL's gates on VBP the output pole puts the crossover at 86 MHz, where the OTA's mirrors and the replica's output node each add a pole. Either one made ideal leaves the loop stable, so both are terms. The swing reference moves with LOW and lowers the loop gain a little, and VDDF and VBN are not terms. As a second simulation of the method, `--second` compares the opened loop with the closed one at the as-drawn point without a gate: the opened loop's phase turns by 180 degrees at 65.2 MHz with 4.5 dB of gain, and the closed loop rings at 70.0 MHz.
+
+VBP kick in multi-input transitions taken apart
+-----------------------------------------------
+
+Row ao21_multi_move missed with the mcml_bias of commit 98b2ae0 (12.70 % at worst, ss, -40 C, in the transition from 001 to 110 of A1 A2 B, where B falls as A1 and A2 rise and Y stays high). The table takes it apart on the decks of `signoff sim signoff/mcml.toml ao21_multi` on commit f591e99 with the bench added, at fan-out 1 and IREF 10 uA, extracted cells. Each deck was run by hand with one element made ideal. A held net is an ideal source at its settled voltage, 0.199 V (VBP) and 0.499 V (VBN) at ss and -40 C, 0.344 and 0.455 V at tt and 25 C.
+
+.. list-table:: mcml_ao21 at fan-out 1: worst move from the settled current (%), and the peaks above and below I_cell (%)
+   :header-rows: 1
+
+   * - term made ideal
+     - ss, -40 C: move
+     - ss, -40 C: above / below
+     - tt, 25 C: move
+     - tt, 25 C: above / below
+   * - nothing (as drawn)
+     - 12.70
+     - 12.62 / 9.53
+     - 12.02
+     - 15.21 / 5.91
+   * - MCR, as a wire
+     - 8.88
+     - 7.92 / 9.27
+     - 8.92
+     - 10.93 / 5.70
+   * - VBP at every gate
+     - 8.75
+     - 7.05 / 9.20
+     - 8.77
+     - 10.16 / 5.62
+   * - VBP at the cell under test alone
+     - 8.73
+     - 8.19 / 9.14
+     - 8.70
+     - 11.27 / 5.59
+   * - VBP at the three drivers and the fan-out alone
+     - 9.63
+     - 8.36 / 10.02
+     - 8.76
+     - 11.52 / 5.75
+   * - VBN at every gate
+     - 13.92
+     - 13.94 / 10.34
+     - 13.18
+     - 16.41 / 6.33
+
+The kick of VBP is the term. Held at every gate, or with MCR a wire so that MCB sits on VBP itself, the worst move falls to 8.7 to 8.9 % at both points. The kick reaches the cell under test through its own loads' gates, and most of it comes from the three drivers, which switch together. VBN is not a term: held, it loses a move that partly offsets VBP's. What is left, 8.7 to 8.9 %, is the cell's own. The peak above I_cell keeps the two tails' resting offset of about 2.5 points (row ao21_rest_current), so it stays over 10 % at tt with VBP held. The bench steps by at most 100 ps. At ss and -40 C the as-drawn worst move read 12.58 % with steps of 20 ps and 12.91 % with Gear integration and 5 ps.
 
 Review of the matching and IREF change
 --------------------------------------

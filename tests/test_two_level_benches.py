@@ -1,9 +1,13 @@
 import math
+import sys
 
 import pytest
 
 from benchrun import ROOT, bench_sizes, figures, run
 from snic.devices import read_cdl
+
+sys.path.insert(0, str(ROOT / "benches"))
+from ao21_states import multi_input_walk, output  # noqa: E402
 
 
 def per_tail(values):
@@ -24,12 +28,13 @@ def test_probe_copies_have_the_sizes_of_the_cell(bench, prefix, cell, device):
 
 @pytest.mark.parametrize("bench, missing", [
     ("xor2_swing", "icell_mcml_xor2"), ("xor2_ripple", "icell_mcml_xor2"), ("xor2_ripple", "fanout"),
-    ("ao21_swing", "icell_mcml_ao21"), ("ao21_ripple", "icell_mcml_ao21"), ("ao21_ripple", "fanout")])
+    ("ao21_swing", "icell_mcml_ao21"), ("ao21_ripple", "icell_mcml_ao21"), ("ao21_ripple", "fanout"),
+    ("ao21_multi", "icell_mcml_ao21"), ("ao21_multi", "itail"), ("ao21_multi", "fanout")])
 def test_benches_without_a_stated_current_or_fan_out_print_nothing_to_judge(tmp_path, bench, missing):
     text = run(bench, tmp_path, tail_w=6e-6, **{missing: None})
     assert missing in text
     judged = ("balance_pct", "rest_current_pct", "tail_current_ua", "stack_headroom", "ripple_pct", "transition_pct",
-              "stack_headroom_crossing")
+              "stack_headroom_crossing", "move_pct")
     assert all(figures(text, name) == [] for name in judged)
 
 
@@ -285,3 +290,36 @@ def test_ao21_ripple_never_passes_the_headroom_of_tails_that_cannot_carry_the_cu
     headroom = figures(run("ao21_ripple", tmp_path), "stack_headroom_crossing")
     assert len(headroom) == 2
     assert max(headroom) < 0
+
+
+def multi_transitions():
+    walk = multi_input_walk()
+    return list(zip(walk, walk[1:]))
+
+
+def test_ao21_multi_walks_each_change_of_two_or_three_inputs_once():
+    transitions = multi_transitions()
+    assert multi_input_walk()[0] == multi_input_walk()[-1] == 0
+    assert sorted(transitions) == sorted((a, b) for a in range(8) for b in range(8) if bin(a ^ b).count("1") >= 2)
+
+
+@pytest.mark.parametrize("bump, dip", [(2.2e-6, 1.8e-6), (1.8e-6, 2.2e-6)])
+def test_ao21_multi_takes_each_move_the_way_it_is_larger(tmp_path, bump, dip):
+    # bump and dip follow the transitions of Y, rising and falling; the stand-in's peaks read up to
+    # 0.12 points high at ngspice's default reltol on the cell's 40 uA
+    text = run("ao21_multi", tmp_path, bump=bump, dip=dip, rise_r=20e3, fall_r=20e3)
+    moves = figures(text, "move_pct")
+    expected = [100 * (bump if output(b) > output(a) else dip if output(b) < output(a) else 0) / 20e-6
+                for a, b in multi_transitions()]
+    assert moves == [pytest.approx(value, abs=0.15) for value in expected]
+    assert figures(text, "ripple_pct") == [pytest.approx(100 * bump / 20e-6, abs=0.15),
+                                           pytest.approx(100 * dip / 20e-6, abs=0.15)]
+
+
+@pytest.mark.parametrize("step", [1.1e-6, -1.1e-6])
+def test_ao21_multi_takes_each_move_from_the_current_settled_before_it(tmp_path, step):
+    # state_step flows in state 011 alone, so only the moves into and out of it read it, either way
+    moves = figures(run("ao21_multi", tmp_path, state_step=step), "move_pct")
+    expected = [100 * abs(step) / 20e-6 * (0b011 in (a, b)) for a, b in multi_transitions()]
+    assert moves == [pytest.approx(value, abs=0.01) for value in expected]
+    assert sum(value > 1 for value in expected) == 8

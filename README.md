@@ -29,6 +29,7 @@ and Python 3.10 or later with its venv module. The first `make` creates a virtua
 | `make abut-update` | copies the rebuilt schematic of mcml_abut into cells/mcml_abut for a commit |
 | `python3 benches/two_level_swing.py CELL` | writes the swing bench of mcml_and2, mcml_xor2 or mcml_ao21 (CELL and2, xor2 or ao21) |
 | `python3 benches/ao21_ripple.py` | writes the ripple bench of mcml_ao21 |
+| `python3 benches/ao21_multi.py` | writes the bench of mcml_ao21's transitions in which two or three inputs change at once |
 | `python3 study/ripple_terms.py` | the ripple study, outside CI: the ripple bench with one element at a time made ideal |
 | `python3 study/gate_style.py --buffer NETLIST` | the gate-style study, outside CI: the ripple bench with each candidate's devices added to an extraction of mcml_buf without a filter |
 | `python3 study/two_level.py [--topology NAME ...]` | the two-level topologies of mcml_and2 behind the filter on schematics, driven and loaded by the extracted mcml_buf, outside CI |
