@@ -21,6 +21,24 @@ def source(pin, index, walk, inverted):
     return f"vin{pin}{'_n' if inverted else ''} {name} 0 pwl(" + " ".join(points) + ")"
 
 
+def driven_cell(walk):
+    """The input sources, their mcml_buf drivers, the cell on its own supply and its fan-out."""
+    lines = []
+    for index, pin in enumerate(PINS):
+        lines += [source(pin, index, walk, 0), source(pin, index, walk, 1)]
+    lines += [f"xdrv{pin} in{pin} in{pin}_n {pin} {pin}_n vbn vbp vdd 0 mcml_buf" for pin in PINS]
+    return lines + [
+        "",
+        "vdut vddut 0 {vdd}",
+        "vssdut ssdut 0 0",
+        "xdut a1 a1_n a2 a2_n b b_n y y_n vbn vbp vddut ssdut mcml_ao21",
+        "",
+        "* fanout mcml_buf inputs on each output, as one instance whose outputs drive nothing",
+        "xload y y_n l l_n vbn vbp vdd 0 mcml_buf m={fanout}",
+        "",
+    ]
+
+
 def deck():
     walk = single_input_walk()
     steps = len(walk) - 1
@@ -44,18 +62,8 @@ def deck():
         f"* transitions between the eight states of A1 A2 B, one every {STATE_NS} ns:",
         "* " + " ".join(label(state) for state in walk),
     ]
-    for index, pin in enumerate(PINS):
-        lines += [source(pin, index, walk, 0), source(pin, index, walk, 1)]
-    lines += [f"xdrv{pin} in{pin} in{pin}_n {pin} {pin}_n vbn vbp vdd 0 mcml_buf" for pin in PINS]
+    lines += driven_cell(walk)
     lines += [
-        "",
-        "vdut vddut 0 {vdd}",
-        "vssdut ssdut 0 0",
-        "xdut a1 a1_n a2 a2_n b b_n y y_n vbn vbp vddut ssdut mcml_ao21",
-        "",
-        "* fanout mcml_buf inputs on each output, as one instance whose outputs drive nothing",
-        "xload y y_n l l_n vbn vbp vdd 0 mcml_buf m={fanout}",
-        "",
         "* a copy of each tail at its drain voltage, for its VDSAT at rest, as in the ao21_swing bench",
         "eqd1 qd1 0 xdut.tail1 0 1",
         "xq1 qd1 vbn 0 0 sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng} mm_ok=0",

@@ -20,9 +20,9 @@ def label(state):
     return "".join(map(str, bits(state)))
 
 
-def single_input_walk():
-    """Every flip of one input from every state, once each, as one closed walk from 000 (Hierholzer)."""
-    edges = {state: [state ^ (1 << bit) for bit in (2, 1, 0)] for state in range(8)}
+def closed_walk(flips):
+    """Each change of the inputs by a mask in flips from every state, once, as one closed walk from 000 (Hierholzer)."""
+    edges = {state: [state ^ mask for mask in flips] for state in range(8)}
     stack, walk = [0], []
     while stack:
         state = stack[-1]
@@ -31,16 +31,11 @@ def single_input_walk():
         else:
             walk.append(stack.pop())
     return walk[::-1]
+
+
+def single_input_walk():
+    return closed_walk((0b100, 0b010, 0b001))
 
 
 def multi_input_walk():
-    """Every change of two or three inputs at once from every state, once each, as one closed walk from 000."""
-    edges = {state: [state ^ flips for flips in (0b110, 0b101, 0b011, 0b111)] for state in range(8)}
-    stack, walk = [0], []
-    while stack:
-        state = stack[-1]
-        if edges[state]:
-            stack.append(edges[state].pop(0))
-        else:
-            walk.append(stack.pop())
-    return walk[::-1]
+    return closed_walk((0b110, 0b101, 0b011, 0b111))
