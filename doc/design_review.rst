@@ -182,7 +182,7 @@ These were found while the cells were designed and drawn. Each figure comes from
    * - D4
      - At -40 C the VBP loop of mcml_bias broke into a growing oscillation of about 7.5 ns period once the gates in the ripple bench switched. VBP moved by up to 60 mV, the low level of a switching gate wandered by 0.2 V, and the driver's swing reached 0.63 V at ss. The bias bench, whose gates do not switch, did not show it.
      - high
-     - MCB, an NMOS gate capacitor between VBP and VDD in mcml_bias (24 um2 then, 96 um2 behind MCR since D6), which makes VBP the OTA's dominant pole. With it the output ends each half period at its static swing at every corner and temperature, and a PMOS capacitor of the same area held VBP to 2 mV peak to peak at ss and -40 C (schematic).
+     - MCB, an NMOS gate capacitor between VBP and VDD in mcml_bias (24 um2 then, 96 um2 behind MCR since D6, with 36 um2 on VBP itself since D9), which makes VBP the OTA's dominant pole. With it the output ends each half period at its static swing at every corner and temperature, and a PMOS capacitor of the same area held VBP to 2 mV peak to peak at ss and -40 C (schematic).
      - The swing check of the ripple bench at tt and ss, -40 C.
    * - D5
      - The extracted mcml_buf took 308 ps at fan-out 4 against 155 ps on its schematic (tt, 25 C), and 329 against 161 ps at ss and 125 C, on the ripple bench of commit e3136e3 with the layout of commit 1a357a9. In `signoff extract` of that layout each driven input carried about 1.9 fF of wire, 0.66 fF of it to A_N, and the parallel Metal2 runs where Y and Y_N crossed coupled them by 1.34 fF. The redrawn cell (four-finger pairs under their own loads, no crossing) takes 283 and 300 ps, 1.83 and 1.86 times its schematic. The two Metal2 pin pairs alone, adjacent over the whole pin span as the template places them, take 0.56 fF between the pins of a pair and 0.13 fF from each pin to ground by the kit's extraction rules. With only these in the netlist the cell takes 221 ps at tt and 233 ps at ss, 1.42 and 1.45 times, so no layout within the template reaches the target of 1.3 times. The rest lies mostly in the devices' own contact columns next to the gate and source, and in the gate bars.
@@ -204,6 +204,11 @@ These were found while the cells were designed and drawn. Each figure comes from
      - low
      - Restated in the manual.
      - Runs outside CI on commit 4e0c587.
+   * - D9
+     - MCB sat behind MCR, so gates switching together kicked VBP and moved mcml_ao21's supply current by 12.7 % of I_tail (VBP kick in multi-input transitions taken apart).
+     - high
+     - MCD, 36 um2 on VBP: 9.58 % at worst.
+     - Row ao21_multi_move.
 
 Review of the replica departure
 -------------------------------

@@ -120,7 +120,7 @@ Each cell's layout source, cells/NAME/layout.py, lists its devices with their si
    make views        # build/gds/*.gds and build/lef/*.lef
    make lef-update   # copies the rebuilt abstracts into lef/
 
-mcml_abut is the abutment array. Signoff's own abutment check covers row cells only, and these cells are blocks, so the array is a library cell of its own that the drc, lvs, pex and lef checks judge like any other. `make views` lays the cells named in ABUT_CELLS (mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 and mcml_bias) out of their GDS into build/gds/mcml_abut.gds and writes the array's schematic, which is committed as cells/mcml_abut/mcml_abut.cdl. `make abut-update` copies a rebuilt schematic over it, as `make lef-update` does for the abstracts. Every row is continuous, so VDD, VSS, VBN and VBP reach each instance by abutment alone, and the array draws labels but no wire. Row 0 follows an Eulerian circuit through every cell in both mirror settings, which puts every ordered pair of cells side by side in all four mirror settings. Rows 1 to 7 repeat one sequence of stacks that holds every unordered pair of cells, a cell with itself included, with the flipped cell mirrored or not. Rows 4 and 6 start one and three sites left of the others, so every pair meets across a shared VSS rail and a shared VDD rail at offsets of 0, 1 and 3 sites. In the schematic all rails are one VDD and one VSS net, each row has its own VBN_r and VBP_r, and every other pin is a net of its instance alone. For n cells row 0 holds (2n)^2 + 1 instances and each stack row 2n^2, which makes 451 instances for the five central cells, 6827.04 um by 60.48 um with 7,478 devices. Its abstract is a blanket: on each metal layer the array uses, the OBS covers the outline less each pin grown by the layer's spacing, so the LEF stays small and the pins stay reachable.
+mcml_abut is the abutment array. Signoff's own abutment check covers row cells only, and these cells are blocks, so the array is a library cell of its own that the drc, lvs, pex and lef checks judge like any other. `make views` lays the cells named in ABUT_CELLS (mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 and mcml_bias) out of their GDS into build/gds/mcml_abut.gds and writes the array's schematic, which is committed as cells/mcml_abut/mcml_abut.cdl. `make abut-update` copies a rebuilt schematic over it, as `make lef-update` does for the abstracts. Every row is continuous, so VDD, VSS, VBN and VBP reach each instance by abutment alone, and the array draws labels but no wire. Row 0 follows an Eulerian circuit through every cell in both mirror settings, which puts every ordered pair of cells side by side in all four mirror settings. Rows 1 to 7 repeat one sequence of stacks that holds every unordered pair of cells, a cell with itself included, with the flipped cell mirrored or not. Rows 4 and 6 start one and three sites left of the others, so every pair meets across a shared VSS rail and a shared VDD rail at offsets of 0, 1 and 3 sites. In the schematic all rails are one VDD and one VSS net, each row has its own VBN_r and VBP_r, and every other pin is a net of its instance alone. For n cells row 0 holds (2n)^2 + 1 instances and each stack row 2n^2, which makes 451 instances for the five central cells, 7028.64 um by 60.48 um with 7,568 devices. Its abstract is a blanket: on each metal layer the array uses, the OBS covers the outline less each pin grown by the layer's spacing, so the LEF stays small and the pins stay reachable.
 
 Cells
 -----
@@ -158,13 +158,13 @@ VBN comes from a replica of mcml_buf's stack. IREF flows through MNP, a half-siz
 
 VBP comes from a replica half-gate (MRL, MRP and MRT, exact copies of one side of mcml_buf) and a two-stage OTA (MO1 to MO9). The OTA holds the replica's low level at the swing reference REF, so every load in the row drops the same swing at I_tail. The swing reference is the source-gate voltage of the PMOS diode MS1, stacked over the diode MS2 down to the replica's tail node. MRL and MS1 sit on the replica's own inner supply behind MRF, a copy of a unit gate's MF, and the whole replica tail current flows through it, so the replica's VDDF drops exactly as a cell's does. MRP and MNP take their gates on that VDDF, the high level of a driving gate. The replica carries no capacitor, because it does not switch. It is about half the pair's gate-source voltage, so the swing follows V_sw,max of the pair over corners and temperature. IREF always forces current into the replica, so the cell has no zero-current state and needs no start-up circuit.
 
-MCB and MCR hold VBP still while the row switches and keep the VBP loop stable with few gates on the row. MCB is an NMOS gate capacitor of 96 um2 with its gate on VDD and its channel on VBPC, so it stays inverted over the whole range of VBP and fits the NMOS row. MCR, an NMOS of 1 um by 0.8 um with its gate on VDD, joins VBPC to VBP as a resistor of a few kilohms. MCB makes VBP the loop's dominant pole even with no gate on the row, and MCR adds a zero that takes back part of the phase of the two poles next to the crossover, at the OTA's mirror nodes and at the replica's output (design review, VBP loop taken apart). Without a capacitor, the loads' gate-drain capacitance kicked VBP by up to 60 mV at ss and -40 C, and the low level of a switching gate wandered by 0.2 V, because the OTA's output is a high-impedance node.
+MCD, MCB and MCR hold VBP still while the row switches and keep the VBP loop stable with few gates on the row. All three are NMOS devices with their gates on VDD, so each stays inverted over the whole range of VBP and fits the NMOS row. MCD, a gate capacitor of 36 um2, sits on VBP itself. MCB, 96 um2, sits behind MCR, an NMOS of 1 um by 0.8 um that joins VBPC to VBP as a resistor of a few kilohms. Together they make VBP the loop's dominant pole even with no gate on the row, and MCR adds a zero that takes back part of the phase of the two poles next to the crossover, at the OTA's mirror nodes and at the replica's output (design review, VBP loop taken apart). At the speed of a switching edge MCR keeps MCB off VBP, so MCD takes the charge that the loads' gate-drain capacitance puts on VBP when several gates on a row of few gates switch together. Without MCD, mcml_ao21's supply current moved by up to 12.7 % of I_tail in a transition where B falls as A1 and A2 rise, on a bias cell that carried only the cell, its three drivers and its load (design review, VBP kick in multi-input transitions taken apart). Without any capacitor, the loads' gate-drain capacitance kicked VBP by up to 60 mV at ss and -40 C, and the low level of a switching gate wandered by 0.2 V, because the OTA's output is a high-impedance node.
 
-The OTA's tail MO5 carries 15 uA, three quarters of I_tail, so that at power-up the OTA pulls VBP down from VDD against MCB and a row of loads within the settling limit, and MO8 and MO9 are sized for that current.
+The OTA's tail MO5 carries 15 uA, three quarters of I_tail, so that at power-up the OTA pulls VBP down from VDD against MCD, MCB and a row of loads within the settling limit, and MO8 and MO9 are sized for that current.
 
-`python3 study/bias_loop.py FOLDER --sweep` opens the loop at MRL's gates on the extraction and gives its phase margin over tt, ss and ff, -40, 25 and 125 C, 9 and 11 uA, and 0, 1, 2, 5, 10, 20, 52 and 200 gates on the row. On commit 98b2ae0 the least margin is 51.7 degrees (ss, -40 C, 9 uA, 5 gates, crossover at 61 MHz), 57.0 degrees with no gate there, and the loop gain at DC is 13.8 dB (ss, 125 C, 11 uA, where MO9 leaves saturation) to 46.4 dB.
+`python3 study/bias_loop.py FOLDER --sweep` opens the loop at MRL's gates on the extraction and gives its phase margin over tt, ss and ff, -40, 25 and 125 C, 9 and 11 uA, and 0, 1, 2, 5, 10, 20, 52 and 200 gates on the row. On the netlists of commit 83c6b23 with MCD added the least margin is 51.3 degrees (ss, -40 C, 9 uA, 1 gate, crossover at 51 MHz), 51.4 degrees with no gate there, and the loop gain at DC is 13.8 dB (ss, 125 C, 11 uA, where MO9 leaves saturation) to 46.4 dB.
 
-The benches judge one bias cell with 0, 1 and 2 gates on its row at -40 C (bias_gates, tt and ss, 9 to 11 uA), where VBP must stay within 1 mV peak to peak from 300 to 500 ns after a 5 % step of IREF, and with a row of 52 gates at tt and 25 C and at ss and 125 C (bias), where VBN, VBP and the swing must settle within 1000 ns. No bench judges another number of gates per bias cell.
+The benches judge one bias cell with 0, 1 and 2 gates on its row at -40 C (bias_gates, tt and ss, 9 to 11 uA), where VBP must stay within 1 mV peak to peak from 300 to 500 ns after a 5 % step of IREF, and with a row of 52 gates at tt and 25 C and at ss and 125 C (bias), where VBN, VBP and the swing must settle within 1000 ns. No bench judges settling with another number of gates per bias cell. The bench ao21_multi, with five gates on its bias cell, judges how far the kick of gates that switch together moves mcml_ao21's supply current (see mcml_ao21).
 
 .. list-table:: Devices
    :header-rows: 1
@@ -213,13 +213,17 @@ The benches judge one bias cell with 0, 1 and 2 gates on its row at -40 C (bias_
      - sg13_lv_nmos
      - 8 / 1, 2
      - OTA output mirror
+   * - MCD
+     - sg13_lv_nmos
+     - 12 / 3, 3
+     - VBP capacitor to VDD
    * - MCR
      - sg13_lv_nmos
      - 1 / 0.8, 1
      - resistor from VBP to MCB, gate on VDD
    * - MCB
      - sg13_lv_nmos
-     - 32 / 3, 8
+     - 20 / 4.8, 5
      - VBP capacitor to VDD, channel on VBPC
 
 mcml_buf
@@ -590,6 +594,8 @@ mcml_ao21 is Y = A1 A2 + B, and crossing Y and Y_N gives AOI21. It is the first 
 
 I_cell is the sum of both tails, 40 uA, and the filter is scaled with it, so it drops what the replica's does and keeps mcml_buf's time constant. The resting-current rows take the offset from I_cell over one I_tail, so each tail's offset counts twice against the same limit. The headroom budget of each gate is mcml_and2's, and no input is shifted.
 
+The ripple bench ao21_ripple walks the 24 transitions in which one input changes, at fan-outs of 1, 4 and 8. The bench ao21_multi walks the other 32, in which two or three inputs change at once, at fan-out 1. Each input comes from an mcml_buf of its own, and the bench's one mcml_bias carries only the cell, its three drivers and its load, as a row of few gates would. Row ao21_multi_move takes, in each transition, the largest move of the cell's VDD current from its value settled before the transition, and holds it to 10 % of I_tail. The worst move is 9.58 % at tt and -40 C, from 000 to 110 of A1 A2 B, and 9.00 % at ss and -40 C, from 001 to 110, where B falls as A1 and A2 rise and Y stays high. Row ao21_multi_ripple takes the ripple over the same walk as the manual defines it, against I_cell. Over all 56 transitions mcml_ao21's ripple is 11.79 % at tt (fan-out 1, 125 C, two inputs and more) and 9.31 % at ss (fan-out 1, -40 C), so the cell fails the 10 % limit at tt. It fails at every temperature run at tt. About 2.5 to 3.5 points of the peak are the two tails' resting offset above I_cell (row ao21_rest_current). The figures come from `signoff run signoff/mcml.toml` on commit 83c6b23 with MCD added.
+
 The layout comes from the two-row router. The four capacitor halves sit at the left, then the inner gate and the outer gate, each in mcml_and2's order, with the filter PMOS and the inner loads above the inner gate's upper pairs and the outer loads above the outer gate's. The left pin tracks hold A2, A2_N, A1 and A1_N from the cell edge inward, so each pair stands on adjacent tracks. A1 reaches its pin on the lowest NMOS track, which passes under A1_N, and A1_N, next to the devices, on a track inside the pin span, so the two wires of A1 run on either side of VDDF over the capacitor halves. A2 and A2_N reach their tracks inside the span over Metal3 jumps that pass over A1 and A1_N. The jumps' Via2 cuts stand a riser pitch apart, because Magic joins Via2 cuts at the minimum space. B, B_N, Y and Y_N take the four rightmost pin tracks. The inner nets X and X_N carry text labels on their NMOS tracks, with no pin, so that benches can probe them under a layout fault. The cell is 258 sites wide, 123.84 um by 7.56 um (936.2 um2).
 
 Figures
@@ -794,7 +800,7 @@ The delay runs from the crossing of the driver's outputs to the crossing of the 
 
 The loads sized for matching cost delay, because a triode load puts about half of its channel capacitance on its drain. At fan-out 4, tt and 25 C the extracted cell went from 285 to 326 ps and its schematic from 156 to 202 ps, and at fan-out 1 the extracted cell from 133 to 178 ps (commit f925ed7 against 586dbed). The filter itself did not change the delay. The extracted cell is 1.62 times slower than its schematic at tt and 1.65 times at ss, against a target of 1.3. Before the loads grew, the Metal2 pins alone, two adjacent pairs over the whole pin span as the template places them, made 221 ps at tt and 233 ps at ss (design review D5).
 
-.. list-table:: mcml_bias, IREF ideal from t = 0 and a 10 ns ramp (`signoff sim signoff/mcml.toml bias --corner tt,ss` on commit 98b2ae0)
+.. list-table:: mcml_bias, IREF ideal from t = 0 and a 10 ns ramp (`signoff sim signoff/mcml.toml bias --corner tt,ss` on commit 83c6b23 with MCD added)
    :header-rows: 1
 
    * - figure
@@ -812,10 +818,10 @@ The loads sized for matching cost delay, because a triode load puts about half o
      - 0.504
      - 0.521
    * - VBP (V)
-     - 0.375
+     - 0.374
      - 0.344
      - 0.315
-     - 0.168
+     - 0.167
      - 0.129
      - 0.094
    * - swing reference (V)
@@ -833,30 +839,30 @@ The loads sized for matching cost delay, because a triode load puts about half o
      - 0.323
      - 0.338
    * - settling from VDD at 90 % (ns)
-     - 582
-     - 567
-     - 555
-     - 629
-     - 603
-     - 575
+     - 647
+     - 631
+     - 618
+     - 807
+     - 791
+     - 784
    * - settling after a 10 % step of IREF (ns)
-     - 216
-     - 220
-     - 233
+     - 218
+     - 222
+     - 235
      - 385
      - 397
-     - 419
+     - 420
    * - settling after a 5 % step of VDD (ns)
+     - 33
      - 32
-     - 32
-     - 32
-     - 95
+     - 33
+     - 96
      - 118
-     - 95
+     - 96
 
-Settling is counted until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. It runs from VDD at 90 % for power-up and from each step's instant, and a signal that never leaves its band counts as settled at once. The IREF step goes towards the middle of the range (9 to 9.9, 10 to 11 and 11 to 9.9 uA). The limit is 1000 ns, and with IREF from the mirror the slowest case is 674 ns (ss, 9 uA, 10 ns ramp). Power-up is set by how fast the OTA pulls VBP down from VDD against MCB and the row's loads. VBP sits 46 to 69 mV lower than without the filter, because the loads' sources sit lower by the filter's drop. At ss and 125 C the OTA's output device MO9 works in triode, so the swing of a driven gate runs 13 mV above its reference at 10 uA and 25 mV at 11 uA (design review Q2). The swing rows still hold there.
+Settling is counted until VBN stays within 2 mV, VBP within 5 mV and the swing within 3 mV of their settled values, with a row of 50 unit gates on VBN and VBP, and the table gives the slowest of the three. It runs from VDD at 90 % for power-up and from each step's instant, and a signal that never leaves its band counts as settled at once. The IREF step goes towards the middle of the range (9 to 9.9, 10 to 11 and 11 to 9.9 uA). The limit is 1000 ns, and with IREF from the mirror the slowest case is 870 ns (ss, 9 uA, 10 ns ramp, `signoff run signoff/mcml.toml` on commit 83c6b23 with MCD added). Power-up is set by how fast the OTA pulls VBP down from VDD against MCD, MCB and the row's loads. VBP sits 46 to 69 mV lower than without the filter, because the loads' sources sit lower by the filter's drop. At ss and 125 C the OTA's output device MO9 works in triode, so the swing of a driven gate runs 13 mV above its reference at 10 uA and 25 mV at 11 uA (design review Q2). The swing rows still hold there.
 
-.. list-table:: Area (mcml_bias on commit 98b2ae0)
+.. list-table:: Area (mcml_bias on commit 83c6b23 with MCD added)
    :header-rows: 1
 
    * - cell
@@ -868,11 +874,11 @@ Settling is counted until VBN stays within 2 mV, VBP within 5 mV and the swing w
      - 28.80 x 7.56
      - 217.7
    * - mcml_bias
-     - 141
-     - 67.68 x 7.56
-     - 511.7
+     - 162
+     - 77.76 x 7.56
+     - 587.9
 
-signoff's area figure takes the outer halves of the rails as well (230.4 and 541.4 um2). The filter takes 42 of mcml_buf's 60 sites.
+signoff's area figure takes the outer halves of the rails as well (230.4 and 622.1 um2). The filter takes 42 of mcml_buf's 60 sites.
 
 Four hand checks run after each sign-off run. The V_sw,min check compares the swept 0.207 V at tt and 25 C, the input that steers 98 % of the tail to one side, with the square law. The pair's overdrive, taken as 2 I_D / g_m at balance, is 0.138 V, so the square law puts the 98 % point at 1.2 x 0.138 = 0.166 V, a ratio of 1.25. The check fails outside 1 / 1.4 to 1.4, so a factor of 2 in the sweep is caught.
 
@@ -959,8 +965,12 @@ The figures below come from `.ci/run` on a clean clone of commit 6203f47, on the
      - reported
    * - worst ripple over fan-outs of 1, 4 and 8 and -40 to 125 C (% of I_tail)
      - 7.63 (fan-out 8, -40 C) / 7.64 (fan-out 1, -40 C)
-     - 10.72 (fan-out 8, -40 C) / 8.69 (fan-out 8, -40 C)
-     - xor2_ripple, ao21_ripple, max 10 (ao21 open)
+     - 11.79 (fan-out 1, 125 C) / 9.31 (fan-out 1, -40 C), over all 56 transitions, commit 83c6b23 with MCD added; fails at tt
+     - xor2_ripple, ao21_ripple and ao21_multi_ripple, max 10 (ao21 fails)
+   * - largest move of the supply current from its settled value, two or three inputs at once, fan-out 1 (% of I_tail)
+     - not run
+     - 9.58 (-40 C) / 9.00 (-40 C), commit 83c6b23 with MCD added
+     - ao21_multi_move, max 10
    * - least share of the swing at the end of a state (%)
      - 90.8 / 83.6 (fan-out 8, -40 C)
      - 88.1 / 80.3 (fan-out 8, -40 C)
@@ -1031,9 +1041,9 @@ Beside the kit's cells, at tt, the kit's delays from its typical Liberty at 0.09
      - 936.2 / 12.70
      - from A1 1714, 1656 / 188, 186; from B 560 to 572 / 148 to 155, 158 to 188
      - 48 uW / 2.5 uW
-     - 10.72 / not run
+     - 11.79 (commit 83c6b23 with MCD added), over the 10 % limit / not run
    * - mcml_bias
-     - 511.7
+     - 587.9
      -
      - not given
      -
@@ -1045,14 +1055,14 @@ Reference current and start-up
 
 The library works with IREF from 9 to 11 uA (10 uA within 10 %). Every tail follows IREF one to one, so I_tail is 2 x IREF and a cell's I_cell scales with IREF. The figures that name a current (I_tail, I_cell, the resting current and the ripple) are stated at 10 uA, where the rows rest_current and tail_current are judged. At the ends of the range the bias row, swing_margin, swing_headroom and stack_headroom run as well, at tt and ss, and all hold (tables above). At 11 uA, ss and -40 C VBP is 0.172 V, and at 11 uA, ss and 125 C it is 0.094 V, where the OTA no longer holds the swing exactly to its reference (design review Q2). Outside the range the headroom goes first: at 11 uA, ss and 125 C the tail keeps 49 mV over its saturation voltage settled, and the margin at the inputs' crossing is not measured for mcml_buf (design review Q3).
 
-The bias bench starts the row in two ways: with IREF ideal and present from t = 0, and with IREF from a PMOS mirror (two 4 um by 2 um devices) on the same rising VDD, whose input sink needs about 0.1 V as a reference block's NMOS would. VDD ramps from 0 in 10 ns or in 1 us, and times run from VDD at 90 %. While VBP is still high the loads are off and VBN has already come up, so a gate's outputs are not at their levels. The swing of the bench's driven gate, whose driver has its inputs at VDD and VSS, peaks at 2.5 to 4.0 times its settled value and stays above 110 % of it for 30 to 438 ns (tt at 25 C and ss at 125 C, CI run of commit 4e0c587). Inside a block every gate is driven at MCML levels and loaded by its fan-out, and its logic value, like its levels, is valid once the bias row has settled. That takes 818 ns after VDD reaches 90 % at worst, at ss and -40 C with 9 uA from the mirror and a 10 ns ramp (`signoff sim signoff/mcml.toml bias --corner ss,tt --at temp=-40` on commit 4e0c587, run outside CI), and less at the configured corners (mcml_bias figures). The bench also prints valid_ns, the time at which the driven gate's output first holds 90 % of its settled swing with the right sign. It is taken with the driver's inputs at the rails and no load on the driven gate, so it does not tell when data inside a block is valid. The bench does not run the ff corner.
+The bias bench starts the row in two ways: with IREF ideal and present from t = 0, and with IREF from a PMOS mirror (two 4 um by 2 um devices) on the same rising VDD, whose input sink needs about 0.1 V as a reference block's NMOS would. VDD ramps from 0 in 10 ns or in 1 us, and times run from VDD at 90 %. While VBP is still high the loads are off and VBN has already come up, so a gate's outputs are not at their levels. The swing of the bench's driven gate, whose driver has its inputs at VDD and VSS, peaks at 2.6 to 4.0 times its settled value and stays above 110 % of it for 58 to 488 ns (tt at 25 C and ss at 125 C, `signoff run signoff/mcml.toml` on commit 83c6b23 with MCD added). Inside a block every gate is driven at MCML levels and loaded by its fan-out, and its logic value, like its levels, is valid once the bias row has settled. That takes 870 ns after VDD reaches 90 % at worst, at ss and 125 C with 9 uA from the mirror and a 10 ns ramp (mcml_bias figures), and 863 ns at ss and -40 C (`signoff sim signoff/mcml.toml bias --corner ss,tt --at temp=-40` on commit 83c6b23 with MCD added, run outside CI). The bench also prints valid_ns, the time at which the driven gate's output first holds 90 % of its settled swing with the right sign. It is taken with the driver's inputs at the rails and no load on the driven gate, so it does not tell when data inside a block is valid. The bench does not run the ff corner.
 
 Mismatch
 --------
 
 The rows balance_mismatch, rest_current_mismatch and swing_margin_mismatch run the swing and dc_switch benches over 30 fixed mismatch samples at tt and 25 C with the kit's mismatch models, and balance_mismatch_cold and rest_current_mismatch_cold do the same at ss and -40 C. Every sample must hold the matched row's limit, because each instance is one draw: its own low levels feed its own fan-out, its own offset adds to its own ripple against the stated I_cell, and a gate that does not steer fails its logic. The probe copies in the benches, which give the tail's and the pair's saturation voltages, carry the copied device's current at its own terminal voltages and have no mismatch of their own, so no sample is voided. The reference's PMOS mirror in the swing bench has no mismatch either, because IREF's own accuracy is the IREF range's business.
 
-The cold resting-current rows of mcml_and2 and mcml_xor2 miss on the present draw of their 30 samples, 3.54 and 3.41 % at worst. On other sets of 30 samples (`signoff sim` with --seed 1000 to 4000 for mcml_and2, 1000 and 2000 for mcml_xor2) they miss with the mcml_bias of commit 7c2a9fb as well, in 11 of 120 and 5 of 60 samples, against 10 of 120 and 5 of 60 with the present one, so about one instance in twelve exceeds 3 % there. The rows rest_current_mismatch of mcml_buf and xor2_balance_mismatch hold on the present draw and missed on the earlier one. With --seed 1000 the first misses with the present mcml_bias (3.08 %) and holds with the earlier one (2.70 %), and the second misses with both (10.28 and 10.55 %). These rows sit at their limits, and the draw decides them.
+The cold resting-current rows of mcml_and2 and mcml_xor2 miss on the present draw of their 30 samples, 3.54 and 3.77 % at worst. On other sets of 30 samples (`signoff sim` with --seed 1000 to 4000 for mcml_and2, 1000 and 2000 for mcml_xor2) they missed with the mcml_bias of commit 7c2a9fb as well, in 11 of 120 and 5 of 60 samples, against 10 of 120 and 5 of 60 with that of commit 98b2ae0, so about one instance in twelve exceeds 3 % there. The rows rest_current_mismatch of mcml_buf and xor2_balance_mismatch hold on the present draw (2.37 and 7.21 %). With --seed 1000 the first missed with the mcml_bias of commit 98b2ae0 (3.08 %) and held with that of commit 7c2a9fb (2.70 %), and the second missed with both (10.28 and 10.55 %). These rows sit at their limits, and the draw decides them. A change to the number of mcml_bias's devices or to their order in its extraction changes the draws of every sample, because the kit's models draw each device's mismatch in netlist order.
 
 .. list-table:: Mismatch rows, 30 samples (commit 586dbed, extracted)
    :header-rows: 1

@@ -23,12 +23,13 @@ DEVICES = [
     ("MO7", "sg13_lv_pmos", 4.0, 1.0, 4, 1, "top"),
     ("MO8", "sg13_lv_nmos", 8.0, 1.0, 2, 1, "top"),
     ("MO9", "sg13_lv_nmos", 8.0, 1.0, 2, 1, "top"),
+    ("MCD", "sg13_lv_nmos", 12.0, 3.0, 3, 1, "top"),
     ("MCR", "sg13_lv_nmos", 1.0, 0.8, 1, 1, "top"),
-    ("MCB", "sg13_lv_nmos", 32.0, 3.0, 8, 1, "top"),
+    ("MCB", "sg13_lv_nmos", 20.0, 4.8, 5, 1, "top"),
 ]
 
 # left to right; a number is extra space in um
-NMOS_ROW = ["MNC", "MNP", "MNT", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9", "MCR", "MCB"]
+NMOS_ROW = ["MNC", "MNP", "MNT", "MNR", "MRP", "MRT", "MO1", "MO5", "MO2", "MO8", "MO9", "MCD", "MCR", "MCB"]
 PMOS_ROW = [10.0, "MRF", "MRL", "MS1", "MS2", "MO4", "MO7", "MO3", "MO6"]
 
 

@@ -19,6 +19,7 @@ MO6 B A1 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
 MO7 VBP A2 VDD VDD sg13_lv_pmos m=1 w=4u l=1u ng=4
 MO8 B B VSS VSS sg13_lv_nmos m=1 w=8u l=1u ng=2
 MO9 VBP B VSS VSS sg13_lv_nmos m=1 w=8u l=1u ng=2
+MCD VBP VDD VBP VSS sg13_lv_nmos m=1 w=12u l=3u ng=3
 MCR VBP VDD VBPC VSS sg13_lv_nmos m=1 w=1u l=0.8u ng=1
-MCB VBPC VDD VBPC VSS sg13_lv_nmos m=1 w=32u l=3u ng=8
+MCB VBPC VDD VBPC VSS sg13_lv_nmos m=1 w=20u l=4.8u ng=5
 .ENDS
