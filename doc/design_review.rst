@@ -1235,7 +1235,7 @@ The figures below come from `make test` on commit 6704021 (extraction, `.ci/run`
 Coverage of the findings on the central cells
 ---------------------------------------------
 
-The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, over every point of each row, where every row that the table names as met was met again and every miss read as its pending row states. The fault internal_load_halved is caught there (ao21_balance fails under it), as are the six earlier faults. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions. The bench ao21_multi, added later, walks the 32 in which two or three inputs change together, at fan-out 1 (rows ao21_multi_move and ao21_multi_ripple). mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It now holds all five central cells in 451 instances and 7,478 devices, and signoff's drc, lvs, pex, lef, original and rebuilt checks pass on it in the same run. Its logic item is pending as a tool item, since the array has no function to model.
+The table takes every finding of this record, and of the plan's design review (sections Review after the first cells and Review after the gate style), that concerns mcml_bias, mcml_buf, mcml_and2, mcml_xor2, mcml_ao21 or their benches, and names the spec row, planted fault, hand check or unit test that covers it. A check covers a finding only where CI runs it and it would fail on the finding's case. The studies under study/ run outside CI. The states of the rows of mcml_xor2 and mcml_ao21 come from `.ci/run` on a clean clone of commit 6203f47, on the extraction, over every point of each row, where every row that the table names as met was met again and every miss read as its pending row states. The fault internal_load_halved is caught there (ao21_balance fails under it), as are the six earlier faults. Each row that misses is pending under a key that names its dominant term, and the section Misses of mcml_xor2 and mcml_ao21 taken apart shows how each term was found. mcml_ao21's rows judge the inner gate X and the output Y, each of its two tails and all eight input states, and its ripple bench walks the 24 single-input transitions. The bench ao21_multi, added later, walks the 32 in which two or three inputs change together, at fan-out 1 (rows ao21_multi_move and ao21_multi_ripple). mcml_abut places every ordered pair of its cells side by side in all four mirror settings and stacks every unordered pair across both rails at offsets of 0, 1 and 3 sites, with bias and supply by abutment. It holds all five central cells in 451 instances, 7,478 devices on commit 6203f47 and 7,568 since MCD joined mcml_bias, and signoff's drc, lvs, pex, lef, original and rebuilt checks passed on it in that run. Its logic item is pending as a tool item, since the array has no function to model.
 
 .. list-table::
    :header-rows: 1

@@ -594,7 +594,7 @@ mcml_ao21 is Y = A1 A2 + B, and crossing Y and Y_N gives AOI21. It is the first 
 
 I_cell is the sum of both tails, 40 uA, and the filter is scaled with it, so it drops what the replica's does and keeps mcml_buf's time constant. The resting-current rows take the offset from I_cell over one I_tail, so each tail's offset counts twice against the same limit. The headroom budget of each gate is mcml_and2's, and no input is shifted.
 
-The ripple bench ao21_ripple walks the 24 transitions in which one input changes, at fan-outs of 1, 4 and 8. The bench ao21_multi walks the other 32, in which two or three inputs change at once, at fan-out 1. Each input comes from an mcml_buf of its own, and the bench's one mcml_bias carries only the cell, its three drivers and its load, as a row of few gates would. Row ao21_multi_move takes, in each transition, the largest move of the cell's VDD current from its value settled before the transition, and holds it to 10 % of I_tail. The worst move is 9.58 % at tt and -40 C, from 000 to 110 of A1 A2 B, and 9.00 % at ss and -40 C, from 001 to 110, where B falls as A1 and A2 rise and Y stays high. Row ao21_multi_ripple takes the ripple over the same walk as the manual defines it, against I_cell. Over all 56 transitions mcml_ao21's ripple is 11.79 % at tt (fan-out 1, 125 C, two inputs and more) and 9.31 % at ss (fan-out 1, -40 C), so the cell fails the 10 % limit at tt. It fails at every temperature run at tt. About 2.5 to 3.5 points of the peak are the two tails' resting offset above I_cell (row ao21_rest_current). The figures come from `signoff run signoff/mcml.toml` on commit 83c6b23 with MCD added.
+The ripple bench ao21_ripple walks the 24 transitions in which one input changes, at fan-outs of 1, 4 and 8. The bench ao21_multi walks the other 32, in which two or three inputs change at once, at fan-out 1. Each input comes from an mcml_buf of its own, and the bench's one mcml_bias carries only the cell, its three drivers and its load, as a row of few gates would. Row ao21_multi_move takes, in each transition, the largest move of the cell's VDD current from its value settled before the transition, and holds it to 10 % of I_tail. The worst move is 9.58 % at tt and -40 C, from 000 to 110 of A1 A2 B, and 9.00 % at ss and -40 C, from 001 to 110, where B falls as A1 and A2 rise and Y stays high. Row ao21_multi_ripple takes the ripple over the same walk as the manual defines it, against I_cell. Over all 56 transitions mcml_ao21's ripple is 11.79 % at tt (above I_cell, fan-out 1, 125 C, in the walk of ao21_multi) and 9.31 % at ss (below I_cell, fan-out 1, -40 C, in the same walk), so the cell fails the 10 % limit at tt. It fails at every temperature run at tt. About 2.5 to 3.5 points of the peak are the two tails' resting offset above I_cell (row ao21_rest_current). The figures come from `signoff run signoff/mcml.toml` on commit 83c6b23 with MCD added.
 
 The layout comes from the two-row router. The four capacitor halves sit at the left, then the inner gate and the outer gate, each in mcml_and2's order, with the filter PMOS and the inner loads above the inner gate's upper pairs and the outer loads above the outer gate's. The left pin tracks hold A2, A2_N, A1 and A1_N from the cell edge inward, so each pair stands on adjacent tracks. A1 reaches its pin on the lowest NMOS track, which passes under A1_N, and A1_N, next to the devices, on a track inside the pin span, so the two wires of A1 run on either side of VDDF over the capacitor halves. A2 and A2_N reach their tracks inside the span over Metal3 jumps that pass over A1 and A1_N. The jumps' Via2 cuts stand a riser pitch apart, because Magic joins Via2 cuts at the minimum space. B, B_N, Y and Y_N take the four rightmost pin tracks. The inner nets X and X_N carry text labels on their NMOS tracks, with no pin, so that benches can probe them under a layout fault. The cell is 258 sites wide, 123.84 um by 7.56 um (936.2 um2).
 
