@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ao21_ripple import STATE_NS, driven_cell  # noqa: E402
+from ao21_ripple import STATE_NS, driven_cell, ripple_figures  # noqa: E402
 from ao21_states import label, multi_input_walk  # noqa: E402
 
 
@@ -55,17 +55,9 @@ def deck():
         ]
     lines += [
         "",
-        "* the manual's ripple over the same walk: the peaks above and below I_cell, each over one I_tail",
-        f"meas tran high max supply from=1.9n to={stop}n",
-        f"meas tran low min supply from=1.9n to={stop}n",
-        "let ripple_pct = abs(high - icell[0]) / itail[0] * 100",
-        "print ripple_pct",
-        "unlet ripple_pct",
-        "let ripple_pct = abs(icell[0] - low) / itail[0] * 100",
-        "print ripple_pct",
-        ".endc",
-        ".end",
+        "* the manual's ripple over the same walk",
     ]
+    lines += ripple_figures(stop) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

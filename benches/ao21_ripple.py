@@ -39,6 +39,20 @@ def driven_cell(walk):
     ]
 
 
+def ripple_figures(stop):
+    """The peaks of the cell's VDD current above and below I_cell over the whole walk, each over one I_tail."""
+    return [
+        f"meas tran high max supply from=1.9n to={stop}n",
+        f"meas tran low min supply from=1.9n to={stop}n",
+        "* the peaks above and below I_cell are printed and judged on their own",
+        "let ripple_pct = abs(high - icell[0]) / itail[0] * 100",
+        "print ripple_pct",
+        "unlet ripple_pct",
+        "let ripple_pct = abs(icell[0] - low) / itail[0] * 100",
+        "print ripple_pct",
+    ]
+
+
 def deck():
     walk = single_input_walk()
     steps = len(walk) - 1
@@ -88,14 +102,9 @@ def deck():
         "let icell = v(pcell)",
         "let itail = v(ptail)",
         "let supply = -i(vdut)",
-        f"meas tran high max supply from=1.9n to={stop}n",
-        f"meas tran low min supply from=1.9n to={stop}n",
-        "* the peaks above and below I_cell are printed and judged on their own",
-        "let ripple_pct = abs(high - icell[0]) / itail[0] * 100",
-        "print ripple_pct",
-        "unlet ripple_pct",
-        "let ripple_pct = abs(icell[0] - low) / itail[0] * 100",
-        "print ripple_pct",
+    ]
+    lines += ripple_figures(stop)
+    lines += [
         "",
         "* share of the static swing, with the sign of the state's output, that each state ends with, at the",
         "* output and at the inner gate; a gate whose static swing is under 1 mV does not switch and counts as 0",
