@@ -205,10 +205,10 @@ These were found while the cells were designed and drawn. Each figure comes from
      - Restated in the manual.
      - Runs outside CI on commit 4e0c587.
    * - D9
-     - MCB sat behind MCR, so gates switching together kicked VBP and moved mcml_ao21's supply current by 12.7 % of I_tail (VBP kick in multi-input transitions taken apart).
+     - Behind MCR, MCB missed the kick of gates switching together, and mcml_ao21's supply current moved 12.7 % of I_tail.
      - high
      - MCD, 36 um2 on VBP: 9.58 % at worst.
-     - Row ao21_multi_move.
+     - Row ao21_multi_move, which the fault mcd_removed must fail.
 
 Review of the replica departure
 -------------------------------
@@ -1309,6 +1309,22 @@ The table takes every finding of this record, and of the plan's design review (s
      - The extracted mcml_buf takes 1.6 times its schematic's delay, against a target of 1.3 times.
      - The ripple bench prints both delays. The hand check snic/delaycheck.py holds the delay at fan-out 4 to 0.69 V_sw / I_tail times the extracted load, not to the target.
      - Open (pending key layout:mcml_buf:delay).
+   * - D6
+     - With 0 to 2 gates at -40 C the VBP loop rang.
+     - Row bias_gates at tt and ss, -40 C, 9 to 11 uA, with 0, 1 and 2 gates. No fault removes MCR or MCB.
+     - Covered for those counts (pending key bias:tail_count for others).
+   * - D7
+     - mcml_ao21's pins of one pair lay three tracks apart.
+     - tests/test_pin_pairs.py on every committed LEF.
+     - Covered.
+   * - D8
+     - The manual dated valid data from a gate driven at the rails.
+     - No check. The manual's start-up section gives the bias row's settling as the time from which data is valid.
+     - Closed in the manual.
+   * - D9
+     - Gates switching together on a row of few gates kicked VBP past MCR.
+     - Row ao21_multi_move at tt and ss, -40, 25 and 125 C, fan-out 1, which the fault mcd_removed must fail. tests/test_two_level_benches.py covers the bench's move and ripple on stand-in cells.
+     - Covered for mcml_ao21. The ripple benches of mcml_and2 and mcml_xor2 walk all twelve transitions, changes of both inputs included, and their rows hold, but against I_cell, not as a move from the settled current.
    * - V1
      - A shifted two-level tail spreads by 6.7 % over the corners.
      - No drawn cell shifts a lower input. and2_tail_current, xor2_tail_current and ao21_tail_current hold the unshifted tails.
